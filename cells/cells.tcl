@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# cells.tcl   function table of the arithcells library
+# ----------------------------------------------------------------------------
+#
+# One entry per cell. The function of each output is given once, in
+# Liberty syntax. Pins are listed in the order of the schematic subcircuit.
+
+# ----------------------------------------------------------------------------
+# Exclusive OR
+# ----------------------------------------------------------------------------
+
+cell arc_xor2_1 {
+    about    "two-input exclusive OR"
+    pins     {A B X VDD VSS}
+    inputs   {A B}
+    function {
+        X    "(A^B)"
+    }
+}
+
+cell arc_xnx2_1 {
+    about    "two-input exclusive OR with complement"
+    pins     {A B X XN VDD VSS}
+    inputs   {A B}
+    function {
+        X    "(A^B)"
+        XN   "!(A^B)"
+    }
+}

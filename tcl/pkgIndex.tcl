@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------------
+# pkgIndex.tcl   package index for the arithcells Tcl packages
+# ----------------------------------------------------------------------------
+
+package ifneeded arithcells 1.0 [list source [file join $dir arithcells.tcl]]

@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# common.tcl   shared helpers for the project's Tcl tests
+# ----------------------------------------------------------------------------
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set failures 0
+
+proc check {condition message} {
+    if {![uplevel 1 [list expr $condition]]} {
+        puts "not ok  $message"
+        incr ::failures
+    } else {
+        puts "ok      $message"
+    }
+}
+
+proc finish {} {
+    exit [expr {$::failures > 0}]
+}
+
+# runs a command, returns {status stdout stderr}
+proc run {args} {
+    set out [file tempfile outname]
+    set err [file tempfile errname]
+    close $out
+    close $err
+    set status [catch {exec {*}$args >$outname 2>$errname </dev/null}]
+    set fd [open $outname]; set stdout [read $fd]; close $fd
+    set fd [open $errname]; set stderr [read $fd]; close $fd
+    file delete $outname $errname
+    return [list $status $stdout $stderr]
+}
+
+# copy of the project in a temporary folder
+proc project_copy {} {
+    set base [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+                  arithcells-test-[pid]-[clock clicks]]
+    file mkdir $base
+    foreach entry {arith.tcl Makefile tcl cells views} {
+        set source [file join $::root $entry]
+        if {[file exists $source]} {
+            file copy $source [file join $base $entry]
+        }
+    }
+    return $base
+}
+
+# file names and contents under a folder
+proc snapshot {folder} {
+    set result {}
+    if {![file isdirectory $folder]} {
+        return $result
+    }
+    foreach path [lsort [exec find $folder -type f]] {
+        set fd [open $path rb]
+        dict set result $path [read $fd]
+        close $fd
+    }
+    return $result
+}
+
+proc line_count {text} {
+    return [llength [split [string trimright $text \n] \n]]
+}
