@@ -48,7 +48,8 @@ check {[line_count $stderr] == 1 && [string match *$cell.mag* $stderr]} \
     "lvs without a layout prints one line naming the file"
 check {[snapshot $views] eq $before} "lvs without a layout leaves views untouched"
 
-lassign [run make -C $copy cells] status stdout stderr
+# a cell counted as drawn whose layout is missing
+lassign [run make -C $copy cells DRAWN=$cell] status stdout stderr
 check {$status != 0} "make cells without a layout exits non-zero"
 check {[string match "*error: cells/$cell/$cell.mag missing*" $stderr]} \
     "make cells without a layout names the file"

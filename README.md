@@ -15,6 +15,13 @@ cells are listed below, and more follow.
 | `arc_xor2_1` | two-input exclusive OR                 | A B X VDD VSS         |
 | `arc_xnx2_1` | two-input exclusive OR with complement | A B X XN VDD VSS      |
 
+The schematics of both cells are in `cells/CELL/CELL.spice`, sized from
+the ngspice benches in `benches/sizing/` (see `doc/sizing.rst`). Their
+layouts are not drawn yet, so no GDS, LEF or extracted netlist is built, and
+every check that needs them stands in `signoff/pending`. The row template
+that the layouts will use is `magic/template.tcl`, described in
+`doc/template.rst`.
+
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
 The Verilog models in `views/verilog/` are generated from that table by
 `tcl/verilog.tcl`.
@@ -28,7 +35,8 @@ Two commands build and test the library from the repository root.
 | `make`      | builds every view of every cell                                 |
 | `make test` | runs the project's tests, then the sign-off                     |
 
-`make` writes everything into `build/` first. It copies views into `views/`
+`make cells` builds the cells named in `DRAWN` in the Makefile, the cells
+whose layout exists. `make` writes everything into `build/` first. It copies views into `views/`
 only once every cell has built, so a failed build leaves `views/` as it was.
 `make clean` removes `build/`.
 
