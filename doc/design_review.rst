@@ -30,8 +30,9 @@ that brings its test.
      - high
      - The standalone cell drives X and XN through their own inverters
        (16 transistors). The unbuffered module is kept for the compressor.
-     - benches/sizing/xnx2_load.cir runs on the schematic at tt and ss.
-       The bench on the extracted netlist comes with the characteriser, and
+     - benches/sizing/xnx2_load.cir was run on the schematic at tt and ss
+       by benches/sizing/runner.py, outside CI. The bench on the extracted
+       netlist comes with the characteriser, and
        the restore bench of module 1 with arc_cmp42_1.
    * - DR2
      - The block is timed at the fast corner while only tt and ss Liberty

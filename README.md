@@ -36,8 +36,9 @@ Two commands build and test the library from the repository root.
 | `make test` | runs the project's tests, then the sign-off                     |
 
 `make cells` builds the cells named in `DRAWN` in the Makefile, the cells
-whose layout exists. `make` writes everything into `build/` first. It copies views into `views/`
-only once every cell has built, so a failed build leaves `views/` as it was.
+whose layout exists. `make` writes everything into `build/` first. It copies
+views into `views/` only once every cell has built, so a failed build leaves
+`views/` as it was.
 `make clean` removes `build/`.
 
 The command line `tclsh arith.tcl lvs CELL` runs the sign-off extraction for
