@@ -4,7 +4,7 @@
 
 CELLS      := arc_xor2_1 arc_xnx2_1
 # cells whose layout is drawn; the others stand in signoff/pending
-DRAWN      :=
+DRAWN      := arc_xor2_1
 NPROC      := $(shell nproc 2>/dev/null || echo 1)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF    := $(shell command -v signoff 2>/dev/null || echo /opt/signoff/bin/signoff)
@@ -28,7 +28,7 @@ all: cells verilog
 # ----------------------------------------------------------------------------
 
 check-sources:
-	@$(if $(MISSING),echo "error: $(firstword $(MISSING)) missing" >&2; exit 1,true)
+	@$(if $(strip $(MISSING)),echo "error: $(firstword $(MISSING)) missing" >&2; exit 1,true)
 
 .SECONDEXPANSION:
 build/gds/%.gds build/lef/%.lef: $$(wildcard cells/%/%.mag) $$(wildcard magic/build.tcl) | check-sources

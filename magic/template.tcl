@@ -83,14 +83,16 @@ proc draw_row {sites} {
     # n-well
     paint_um nwell -$row(nwell_side) $row(nwell_lo) [expr {$width + $row(nwell_side)}] $row(nwell_hi)
 
-    # The pSD band over the pMOS devices is left to Magic's GDS output,
-    # which grows it around every pdiff and pfet. This Magic keeps no
-    # MASKHINTS_PSD property, so the band can't be drawn as the kit's is.
+    # The pSD band over the pMOS row is written into the saved file by
+    # end_cell in draw.tcl, because this Magic saves MASKHINTS_PSD empty.
 
+    # boundary and abstract
     units internal
-    # boundary
     property FIXED_BBOX [list 0 0 [db $width] [db $row(height)]]
     units microns
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
 
     # supply pins
     pin_um VDD metal1 0 $row(rail_vdd_lo) $width $row(rail_vdd_hi) power inout
