@@ -34,11 +34,13 @@ array set rule {
 # ----------------------------------------------------------------------------
 #
 # A cell is a list of columns from left to right:
-#   {c NNET PNET}           diffusion contact; "-" leaves that side empty
+#   {c NNET PNET [CUTS]}    diffusion contact; "-" leaves that side empty,
+#                           CUTS caps the cuts a side (clears the gap tracks)
 #   {g NGATE PGATE WN WP}   gate; "-" for no device on that side
 #   {b}                     diffusion break
 #   {b n} or {b p}          break on the other side only; the named side's
 #                           diffusion runs on between the two contacts
+#   {s W}                   W um more room, to clear a pad from a strap
 # Placing fills the array col(INDEX,...) with the x of each column.
 
 proc place_columns {columns} {
@@ -72,6 +74,12 @@ proc place_columns {columns} {
                 set x [expr {$x + 2 * $rule(cont_active) + $rule(active_space)}]
                 set col($index,x2) $x
             }
+            s {
+                set col($index,x1) $x
+                set x [expr {$x + [lindex $item 1]}]
+                set col($index,x2) $x
+                set kind $last
+            }
         }
         set col($index,xc) [expr {($col($index,x1) + $col($index,x2)) / 2.0}]
         set last $kind
@@ -96,6 +104,16 @@ proc px {index} {
 proc strap {index} {
     global col
     m1v [cx $index] $col($index,n,y1) $col($index,p,y2)
+}
+
+# next column that is not a spacer, in direction STEP
+proc neighbour {index step} {
+    global cellcols
+    set index [expr {$index + $step}]
+    while {[lindex $cellcols $index 0] eq "s"} {
+        set index [expr {$index + $step}]
+    }
+    return $index
 }
 
 # device width of a gate column on one side, 0 if none
@@ -146,8 +164,8 @@ proc draw_columns {} {
 # diffusion on one side across a break
 proc bridge {index side} {
     global rule col
-    set left  [expr {$index - 1}]
-    set right [expr {$index + 1}]
+    set left  [neighbour $index -1]
+    set right [neighbour $index 1]
     set width [expr {min([column_width $left $side], [column_width $right $side])}]
     lassign [strip_y $side $width] y1 y2
     set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
@@ -164,8 +182,19 @@ proc draw_gate {index item} {
         lassign [strip_y $side $width] y1 y2
         set diff [expr {$side eq "n" ? "ndiff" : "pdiff"}]
         set fet  [expr {$side eq "n" ? "nfet" : "pfet"}]
-        # source and drain reach 0.23 um past the gate at full width (Act.c)
-        paint_um $diff [expr {$x1 - $rule(sd_extension)}] $y1 [expr {$x2 + $rule(sd_extension)}] $y2
+        # Source and drain reach 0.23 um past the gate at full width (Act.c),
+        # and on to the cuts across a spacer.
+        set left  [expr {$x1 - $rule(sd_extension)}]
+        set right [expr {$x2 + $rule(sd_extension)}]
+        set before [neighbour $index -1]
+        set after  [neighbour $index 1]
+        if {[lindex $::cellcols $before 0] eq "c"} {
+            set left [expr {min($left, $col($before,x2))}]
+        }
+        if {[lindex $::cellcols $after 0] eq "c"} {
+            set right [expr {max($right, $col($after,x1))}]
+        }
+        paint_um $diff $left $y1 $right $y2
         paint_um poly $x1 [expr {$y1 - $rule(gate_cap)}] $x2 [expr {$y2 + $rule(gate_cap)}]
         paint_um $fet $x1 $y1 $x2 $y2
     }
@@ -182,7 +211,7 @@ proc draw_gate {index item} {
 # and not beside the narrower gate, whose poly needs 0.07 um from it (Gat.d).
 proc column_width {index side} {
     set width 0
-    foreach neighbour [list [expr {$index - 1}] [expr {$index + 1}]] {
+    foreach neighbour [list [neighbour $index -1] [neighbour $index 1]] {
         set w [gate_width $neighbour $side]
         if {$w > 0 && ($width == 0 || $w < $width)} {
             set width $w
@@ -194,7 +223,7 @@ proc column_width {index side} {
 # A net "~" gives diffusion without a contact, "-" no diffusion.
 proc draw_contact_column {index item} {
     global rule col
-    lassign $item kind nnet pnet
+    lassign $item kind nnet pnet most
     set x1 $col($index,x1)
     foreach side {n p} net [list $nnet $pnet] {
         if {$net eq "-"} continue
@@ -209,6 +238,9 @@ proc draw_contact_column {index item} {
             [expr {$x1 + $rule(cont) + $rule(cont_active)}] $y2
         if {$net eq "~"} continue
         set cuts [cuts_for $width]
+        if {$most ne ""} {
+            set cuts [expr {min($cuts, $most)}]
+        }
         set span [expr {$cuts * $rule(cont) + ($cuts - 1) * $rule(cont_space)}]
         set ylow [expr {($y1 + $y2 - $span) / 2.0}]
         for {set k 0} {$k < $cuts} {incr k} {
@@ -256,9 +288,10 @@ proc gate_contact {index y {side both} {shift 0}} {
     set col($index,pad) $xc
     set x1 $col($index,x1)
     set x2 $col($index,x2)
-    if {$side eq "n"} {
+    if {$side in {n both} && [gate_width $index n] > 0} {
         paint_um poly $x1 $rule(n_bottom) $x2 $y
-    } elseif {$side eq "p"} {
+    }
+    if {$side in {p both} && [gate_width $index p] > 0} {
         paint_um poly $x1 $y $x2 $rule(p_top)
     }
 }
@@ -266,6 +299,16 @@ proc gate_contact {index y {side both} {shift 0}} {
 # ----------------------------------------------------------------------------
 # Wires and vias
 # ----------------------------------------------------------------------------
+
+# Metal1 box
+proc m1 {x1 y1 x2 y2} { paint_um metal1 $x1 $y1 $x2 $y2 }
+
+# Metal1 as wide as a via landing, from y1 to y2, to meet M1.d
+proc landing {x y1 y2} {
+    global rule
+    set h [expr {$rule(via) / 2.0 + 0.005}]
+    paint_um metal1 [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
 
 # horizontal Metal1 of standard width centred on y
 proc m1h {y x1 x2} {
@@ -280,6 +323,9 @@ proc m1v {x y1 y2} {
     set h [expr {$rule(m1_width) / 2.0}]
     paint_um metal1 [expr {$x - $h}] [expr {min($y1, $y2)}] [expr {$x + $h}] [expr {max($y1, $y2)}]
 }
+
+# Metal2 box
+proc m2 {x1 y1 x2 y2} { paint_um metal2 $x1 $y1 $x2 $y2 }
 
 # horizontal Metal2 centred on y, ends covering vias at x1 and x2
 proc m2h {y x1 x2} {

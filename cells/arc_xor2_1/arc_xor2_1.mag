@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797955496
+timestamp 1797955738
 << nwell >>
 rect -48 350 1008 834
 << nmos >>
