@@ -9,10 +9,11 @@ Design review
 1. Findings
 ===========
 
-The plan of the library was examined before any cell was drawn. Each row
-below is a case that would have failed, the fix taken into the plan, and the
-test or run that covers it. A row whose part is not built yet names the part
-that brings its test.
+The plan of the library was examined before any cell was drawn, and again
+once it was revised. Each row below is a case that would have failed, the fix
+taken into the plan, and the test or run that covers it. A row whose part is
+not built yet names the part that brings its test. Sections cited are those of
+the arithcells architecture.
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +31,23 @@ that brings its test.
      - high
      - The standalone cell drives X and XN through their own inverters
        (16 transistors). The unbuffered module is kept for the compressor.
-     - benches/sizing/xnx2_load.cir was run on the schematic at tt and ss
-       by benches/sizing/runner.py, outside CI. The bench on the extracted
-       netlist comes with the characteriser, and
-       the restore bench of module 1 with arc_cmp42_1.
+     - benches/xnx2_load.sp, row xnx2_xn_load of the sign-off, loads XN
+       with 1 fF and then 0.3 pF and holds the X delay of all eight arcs
+       within 5 %. The worst change was 3.15 % at tt, 3.48 % at ss and
+       2.92 % at ff on the extracted netlist, and 4.05 %, 4.58 % and 3.74 %
+       on the schematic. The restore bench of module 1 comes with
+       arc_cmp42_1.
    * - DR2
-     - The block is timed at the fast corner while only tt and ss Liberty
-       would have been built.
+     - The block is timed at the fast corner, but only tt and ss Liberty
+       were planned. The fast timing then had no view of the library's
+       cells, or read a committed one that nothing rebuilt.
      - high
-     - The cell configuration lists tt, ss and ff, and CI characterises all
-       three.
-     - signoff/arithcells.limits.toml holds the three corners. The Liberty
-       files come with the characteriser, the fast timing with mult8.
+     - CI characterises tt and ss only. The ff Liberty is made by
+       ``make corners`` and committed, as sf and fs are, with one SHA-256
+       over all inputs of the corner in its header (DR16). The arcs check
+       re-simulates it at ff (section 6.1).
+     - The hash test and the arcs check at ff come with the characteriser
+       and ``make corners``, and the fast timing with mult8 stage 1.
    * - DR3
      - A first block that needs every later cell can't route before those
        cells exist, and an unused cell fails the routed check.
@@ -73,11 +79,13 @@ that brings its test.
      - The CI glitch run's counts and time come with the study.
    * - DR7
      - Rise and fall need their own side states, so the compressor needs
-       about 1,130 runs a corner, and a 20 ps step overstates 1 fF slews by
-       5 ps.
+       about 1,130 runs a corner. A 20 ps step overstates 1 fF slews by
+       5 ps, and the 2.5 ns column needs about 24 ns of transient.
      - high
-     - Sweeps per output, sense and edge, a step of 5 ps or less, and runs
-       that end once the output settles.
+     - Sweeps per output, sense and edge, and runs that end once every
+       output settles. Each grid point takes the step that its output edge
+       allows, checked once against a 1 ps run within 1 ps or 2 % of the
+       slew. The library budget is 20 core minutes a corner (DR11, DR15).
      - The run-count bound and the step test come with the characteriser.
    * - DR8
      - The plan's own stage figures gave 64 to 79 minutes of CI on two cores.
@@ -85,3 +93,92 @@ that brings its test.
      - Every stage is budgeted in core minutes for two cores, and the glitch
        study runs beside the sign-off.
      - .ci/run prints each stage's time and the core count.
+   * - DR9
+     - In stage 2 all three multipliers share the registered operands, and
+       sel only steers the output muxes. All three trees switch at every
+       sel, so the hybrid tree's saving can't be measured on the die.
+     - high
+     - Each design's operand b passes through sg13g2_and2_1 gates enabled
+       by its decoded select, and sel = 3 enables none to give the baseline
+       (section 8.2).
+     - Stage 2's bench at every sel, and a glitch or power run that shows
+       the unselected trees' nets static, come with mult8 stage 2.
+   * - DR10
+     - Internal energy was taken per output from the whole cell's supply
+       charge. An edge of arc_xnx2_1 switches X and XN, so both tables held
+       the full edge energy and a power tool counted it twice.
+     - high
+     - The edge energy is divided among the outputs that switch, so the
+       tables of one edge add up to one measured edge (section 6.3, DR13).
+     - On arc_xnx2_1, the X and XN energy of one A edge against the supply
+       energy less both loads' charge, within 5 %, comes with the
+       characteriser.
+   * - DR11
+     - At 600 to 730 runs and 1.3 s a run, one compressor took 13 core
+       minutes a corner. Two compressors broke the library budget of
+       15 minutes, and tt, ss and ff overran 60 minutes of CI on two cores.
+     - high
+     - CI characterises tt and ss only. One ngspice process serves a sweep,
+       with per-point steps and per-edge settling, and the budget is
+       20 core minutes a corner (section 6.4).
+     - build/char/cost.txt and the CI totals on the run that brings
+       arc_cmp42_1, and the run-count bound test, which comes with the
+       characteriser.
+   * - DR12
+     - One group without ``when`` for a cell of three or more inputs held
+       the state that is slowest at the grid centre. In the kit's
+       sg13g2_xor2_1 tables that state is 38 % fast at 1.263 ns and 1 fF
+       (A to X rise, tt) and 55 % fast at ff (B to X rise). The arcs check
+       would fail off the diagonal, and OpenSTA would see half the delay.
+     - high
+     - Side states are scanned at the centre and at both 1 fF corners.
+       Every state that is slowest at any of them is swept, and the table
+       holds their pointwise maximum (section 6.2).
+     - A characteriser test with two states whose order flips across the
+       grid, given in both orders, comes with the characteriser, and the
+       arcs check with arc_cmp42_1.
+   * - DR13
+     - The equal energy split used one state's count of switching outputs.
+       An X1 edge of a compressor costs 55 to 64 fJ whether it switches S
+       alone or S, C and CO, so S's table held a third of an edge that is
+       all S's in other states. The sign-off's energy item would pass or
+       fail with its seeded draw.
+     - medium
+     - Each output's internal_power carries a ``when`` for every set of
+       outputs that the edge switches, holding the edge energy over the
+       set's size (section 6.3).
+     - A test that, for every set, the switching outputs' tables add up to
+       the measured edge within 10 % comes with arc_cmp42_1.
+   * - DR14
+     - A run ended at the 1 % settling point, where only 0.99 C V^2 has
+       reached the load, while the full C V^2 was subtracted. At 0.3 pF the
+       missing 4.3 fJ made internal energy negative (-1.6 fJ against
+       +1.8 fJ over 30 ns).
+     - medium
+     - The charge actually put on each load, C VDD (V_end - V_start), is
+       subtracted (section 6.3).
+     - Internal energy at 0.3 pF against a 30 ns window, within 5 % or
+       0.5 fJ, comes with the characteriser.
+   * - DR15
+     - By the plan's own rules a corner needs about 2,720 runs for the
+       library, 36 core minutes at 0.8 s a point, and CI came to about
+       63 minutes on two cores. The CI table added up to 49 minutes, not
+       the 44 stated.
+     - high
+     - About 0.4 s of CPU a point, from one process a sweep, the longest
+       step that each output edge allows and edges that end at settling.
+       A 50 ps step moved a 1,873 ps delay at 0.3 pF by 4 ps. The CI sum
+       is corrected (section 12).
+     - build/char/cost.txt against 20 core minutes a corner and the stage
+       times of .ci/run come with the characteriser.
+   * - DR16
+     - A hash over the extracted netlists alone leaves the committed ff
+       Liberty stale after a change to the characteriser, the function
+       table, the grid or the kit's models. The arcs check at ff draws
+       energy at 1 fF only and would pass such a file.
+     - medium
+     - One hash covers every input of a corner: netlists, characteriser
+       sources, cells.tcl, corner settings, model files and the ngspice
+       version (section 6.1).
+     - The hash test, which fails on a change to each kind of input, comes
+       with ``make corners``.

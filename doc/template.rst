@@ -88,7 +88,9 @@ contacts at the same x positions, centred in the tie.
 
 ``magic/template.tcl`` holds the same numbers in its ``row`` array. Its
 ``draw_row`` procedure draws the rails, the ties with their contacts, the
-n-well, the pSD and the boundary for a cell of N sites from them.
+n-well and the boundary for a cell of N sites from them. The pSD band over
+the pMOS row is written into the saved layout by ``end_cell`` in
+``magic/draw.tcl``, as ``doc/layout.rst`` explains.
 ``tests/test_template.py`` holds the two sets equal: it runs
 ``scripts/rowfacts.py`` and compares every value with the ``row`` array to
 0.001 um, and fails on a name missing from either side.

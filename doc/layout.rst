@@ -1,0 +1,88 @@
+.. ----------------------------------------------------------------------------
+.. layout.rst   how the cell layouts are drawn
+.. ----------------------------------------------------------------------------
+
+==============
+Cell layouts
+==============
+
+1. Drawing
+==========
+
+Every layout is written by a Magic Tcl script beside it,
+``cells/CELL/CELL.tcl``, which saves ``cells/CELL/CELL.mag``. The script is
+run from any folder as follows.
+
+.. code-block:: sh
+
+   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc cells/CELL/CELL.tcl
+
+The script lists the cell's transistors as columns from left to right, and
+``magic/draw.tcl`` places them on the row of ``magic/template.tcl``. A gate
+column carries one nMOS in the lower row and one pMOS in the upper row, on
+one poly line when both take the same net, or on two halves with their own
+contacts when they do not. A contact column names the net of each row's
+diffusion. The cell is as wide as its columns need, rounded up to whole
+0.48 um sites, with the columns centred. Wiring is drawn afterwards with
+named coordinates: Metal1 straps join a column's two contacts through the
+gap between the rows, gate contacts sit in that gap, and Metal2 carries the
+nets that must cross a strap.
+
+2. Row geometry
+===============
+
+The rules below fix the device rows. They come from the kit's design rules
+and from Magic's and KLayout's DRC on these cells.
+
+============================== ========== =====================================
+Item                           Value/um   Reason
+============================== ========== =====================================
+nMOS diffusion, bottom edge    0.48       0.30 from a gate to the tie's pSD
+pMOS diffusion, top edge       3.30       0.30 of pSD around the gate
+contact to gate                0.11       Cnt.f
+source and drain past a gate   0.23       Act.c, also where a neighbour is narrower
+pad to pad of one split gate   0.48       poly pads of 0.30 with 0.18 between
+pad beside a strap             0.34       pad metal 0.16 with 0.18 to the strap
+via beside a strap             0.365      via landing 0.21 with 0.18 to the strap
+============================== ========== =====================================
+
+A contact column is drawn as wide as the narrower of its two devices, so
+that the wider device's diffusion steps back at the cut and stays 0.07 um
+from the narrower gate's poly (Gat.d). Where the step would take contacts
+from an output device, the column's cut count is capped instead, which
+keeps the gap tracks clear. Lone pads and via landings are grown to the
+0.09 um2 of Metal1 that M1.d asks for.
+
+3. pSD band
+===========
+
+The kit's cells carry a pSD band over the whole pMOS row, from
+x = -0.07 to W + 0.07 um and y = 1.76 to 3.60 um. Without it two cells
+placed side by side fail pSD.b in the gap between their grown implants.
+This Magic (8.3.629) saves a MASKHINTS_PSD property set by ``property`` as
+an empty string, so ``end_cell`` in ``magic/draw.tcl`` writes the line into
+the saved file, in the file's own units (5 nm under ``magscale 1 2``).
+Magic reads the value back when it loads the cell, and ``gds write`` then
+draws the band.
+
+4. Cells
+========
+
+The figures below are from ``signoff run signoff/arithcells.toml`` on
+2026-12-22 (the lvs check's area figure). The kit's cells are those of
+sg13g2_stdcell.
+
+============== ======= ========= ============================================
+Cell           Sites   Area/um2  Kit's nearest
+============== ======= ========= ============================================
+arc_xor2_1     10      18.14     sg13g2_xor2_1, 8 sites, 14.52 um2
+arc_xnx2_1     15      27.22     sg13g2_xor2_1 and sg13g2_xnor2_1, 29.03 um2
+============== ======= ========= ============================================
+
+arc_xor2_1 needs two diffusion breaks, because the pass gates' outer
+diffusions carry an and ab in opposite rows. Its wiring uses four Metal2
+wires. arc_xnx2_1 puts the four pass devices in one nMOS chain under its
+two pull-ups, whose gates cross over in the gap. It uses six Metal2 wires
+and three spacers that keep gate pads clear of the straps beside them.
+Both cells keep their signal pins on Metal1, where a Metal2 track can
+reach them from above.

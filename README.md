@@ -10,17 +10,20 @@ arithcells is a standard-cell library for the IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2`, built around a hybrid-CMOS 4-2 compressor. The first
 cells are listed below, and more follow.
 
-| cell         | function                               | pins                  |
-|--------------|----------------------------------------|-----------------------|
-| `arc_xor2_1` | two-input exclusive OR                 | A B X VDD VSS         |
-| `arc_xnx2_1` | two-input exclusive OR with complement | A B X XN VDD VSS      |
+| cell         | function                               | pins             | sites | area/um2 |
+|--------------|----------------------------------------|------------------|-------|----------|
+| `arc_xor2_1` | two-input exclusive OR                 | A B X VDD VSS    | 10    | 18.14    |
+| `arc_xnx2_1` | two-input exclusive OR with complement | A B X XN VDD VSS | 15    | 27.22    |
 
-The schematics of both cells are in `cells/CELL/CELL.spice`, sized from
-the ngspice benches in `benches/sizing/` (see `doc/sizing.rst`). Their
-layouts are not drawn yet, so no GDS, LEF or extracted netlist is built, and
-every check that needs them stands in `signoff/pending`. The row template
-that the layouts will use is `magic/template.tcl`, described in
-`doc/template.rst`.
+The schematics are in `cells/CELL/CELL.spice`, sized from the ngspice
+benches in `benches/sizing/` (see `doc/sizing.rst`). Each layout
+`cells/CELL/CELL.mag` is written by the Magic Tcl script beside it, on the
+row template of `magic/template.tcl` (`doc/template.rst`) with the device
+columns of `magic/draw.tcl` (`doc/layout.rst`). Both cells pass the
+sign-off's drc, abutment, lvs, pex, lef, original and logic checks. They
+have no Liberty yet, so every check that needs one stands in
+`signoff/pending`. Sites and areas are the lvs check's figures from
+`signoff run signoff/arithcells.toml` on 2026-12-22.
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
 The Verilog models in `views/verilog/` are generated from that table by
