@@ -18,10 +18,14 @@ MISSING    += $(if $(wildcard magic/build.tcl),,magic/build.tcl)
 # one magic per cell, in parallel
 MAKEFLAGS  += --jobs=$(NPROC) --output-sync=target
 
-.PHONY: all cells verilog test clean check-sources
+.PHONY: all cells lib corners verilog test clean check-sources
 .DEFAULT_GOAL := all
 
-all: cells verilog
+# in order: characterisation reads the extracted netlists, the models the tt Liberty
+all:
+	$(MAKE) cells
+	$(MAKE) lib
+	$(MAKE) verilog
 
 # ----------------------------------------------------------------------------
 # Layout views
@@ -42,6 +46,47 @@ cells: $(GDS) $(LEF)
 	@mkdir -p views/lef
 	$(if $(DRAWN),cp $(LEF) views/lef/,@echo "no cell is drawn yet")
 	$(if $(DRAWN),$(SIGNOFF) extract $(CONFIG) $(DRAWN),@true)
+
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+
+CHAR_SOURCES  := tcl/arithcells.tcl tcl/spice.tcl tcl/wave.tcl tcl/char.tcl tcl/liberty.tcl cells/cells.tcl
+LIB_CORNERS   := tt ss
+EXTRA_CORNERS := ff sf fs
+STEM_tt       := arithcells_typ_1p20V_25C
+STEM_ss       := arithcells_slow_1p08V_125C
+STEM_ff       := arithcells_fast_1p32V_m40C
+STEM_sf       := arithcells_sf_1p20V_25C
+STEM_fs       := arithcells_fs_1p20V_25C
+LIBS          := $(foreach c,$(LIB_CORNERS),build/lib/$(STEM_$c).lib)
+EXTRA_LIBS    := $(foreach c,$(EXTRA_CORNERS),build/lib/$(STEM_$c).lib)
+
+# one rule a job, written from the cell table
+build/char/jobs.mk: $(CHAR_SOURCES) arith.tcl
+	@mkdir -p build/char
+	@tclsh arith.tcl char-jobs $(CELLS) >$@.tmp && mv $@.tmp $@
+
+-include build/char/jobs.mk
+
+define library
+build/lib/$$(STEM_$(1)).lib: $$(foreach c,$$(DRAWN),$$(CHAR_JOBS_$(1)_$$(c)))
+	tclsh arith.tcl char-lib $(1) $$@ $$(DRAWN)
+endef
+$(foreach c,$(LIB_CORNERS) $(EXTRA_CORNERS),$(eval $(call library,$(c))))
+
+# views/lib is touched only once both corners have built
+lib: $(LIBS)
+	@mkdir -p views/lib
+	cp $(LIBS) views/lib/
+	@cat $(foreach c,$(LIB_CORNERS),build/char/$c/cost.$(STEM_$c).txt) >build/char/cost.txt
+	@cat build/char/cost.txt
+	@awk '{ runs += $$3; ns += $$5; cpu += $$7 } END { printf "characterisation: %d runs, %.0f ns simulated, %.1f CPU minutes\n", runs, ns, cpu / 60 }' build/char/cost.txt
+
+corners: $(EXTRA_LIBS)
+	@mkdir -p views/lib
+	cp $(EXTRA_LIBS) views/lib/
+	@cat $(foreach c,$(EXTRA_CORNERS),build/char/$c/cost.$(STEM_$c).txt)
 
 # ----------------------------------------------------------------------------
 # Verilog models
