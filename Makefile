@@ -94,7 +94,7 @@ corners: $(EXTRA_LIBS)
 
 verilog:
 	@rm -rf build/verilog
-	tclsh tcl/verilog.tcl -to build/verilog $(CELLS)
+	tclsh tcl/verilog.tcl -to build/verilog -lib views/lib/$(STEM_tt).lib $(CELLS)
 	@mkdir -p views/verilog
 	cp $(CELLS:%=build/verilog/%.v) views/verilog/
 

@@ -614,12 +614,14 @@ proc arithcells::char::inputs_hash {corner cells} {
         set kept [lsearch -all -inline -not -regexp $lines {^\s*\*}]
         sha2::SHA256Update $token "netlist $cell\n[join $kept \n]\n"
     }
+    # sha256sum for the files, because tcllib's own SHA-256 takes seconds
+    # a megabyte and the kit's model files hold about two
     foreach path [concat [sources] [arithcells::spice::model_files]] {
-        set fd [open $path rb]
-        set data [read $fd]
-        close $fd
-        sha2::SHA256Update $token "file [file tail $path] [string length $data]\n"
-        sha2::SHA256Update $token $data
+        if {![file readable $path]} {
+            error "$path missing"
+        }
+        set digest [lindex [exec sha256sum $path] 0]
+        sha2::SHA256Update $token "file [file tail $path] $digest\n"
     }
     set settings [list [arithcells::spice::corner $corner] $slews $loads $lead $band \
                       [dict get $pace $corner] $cap_point]

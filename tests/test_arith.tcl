@@ -56,5 +56,23 @@ check {[string match "*error: cells/$cell/$cell.mag missing*" $stderr]} \
 check {[snapshot $views] eq $before} "make cells without a layout leaves views untouched"
 check {![file exists [file join $copy build gds]]} "make cells without a layout runs no magic"
 
+# ----------------------------------------------------------------------------
+# char: an unknown corner and a missing netlist
+# ----------------------------------------------------------------------------
+
+lassign [run $tclsh [file join $copy arith.tcl] char arc_xor2_1 -corner nokit] status stdout stderr
+check {$status != 0} "char at an unknown corner exits non-zero"
+check {[line_count $stderr] == 1 && [string match *nokit* $stderr]} \
+    "char at an unknown corner prints one line naming it"
+
+lassign [run $tclsh [file join $copy arith.tcl] char no_such_cell -corner tt] status stdout stderr
+check {$status != 0 && [line_count $stderr] == 1} "char of an unknown cell fails in one line"
+
+lassign [run $tclsh [file join $copy arith.tcl] char arc_xor2_1 -corner tt] status stdout stderr
+check {$status != 0} "char without an extracted netlist exits non-zero"
+check {[line_count $stderr] == 1 && [string match *build/extracted/arc_xor2_1.spice* $stderr]} \
+    "char without an extracted netlist names it"
+check {[snapshot $views] eq $before} "char without a netlist leaves views untouched"
+
 file delete -force $copy
 finish

@@ -15,7 +15,9 @@ set committed [file join $root views verilog]
 
 set copy [project_copy]
 set fresh [file join $copy fresh]
-lassign [run $tclsh $generator -to $fresh] status stdout stderr
+# as make verilog runs it, with the committed tt Liberty
+set typical [file join $root views lib arithcells_typ_1p20V_25C.lib]
+lassign [run $tclsh $generator -to $fresh -lib $typical] status stdout stderr
 check {$status == 0} "generator runs"
 set names [lsort [lmap path [glob -nocomplain -directory $fresh *.v] {file tail $path}]]
 set kept  [lsort [lmap path [glob -nocomplain -directory $committed *.v] {file tail $path}]]
