@@ -100,7 +100,7 @@ repository root, with ngspice 45 and one thread per run.
 
 .. code-block:: sh
 
-   python3 benches/sizing/runner.py
+   tclsh benches/sizing/run.tcl
 
 The runner writes each run to its own folder under ``build/sizing/``
 and a summary to ``build/sizing/summary.txt``. All runs passed the
@@ -153,7 +153,7 @@ File                           Content
 benches/sizing/xor2_delay.cir  arc_xor2_1 delays and settled levels
 benches/sizing/xnx2_delay.cir  arc_xnx2_1 delays, outputs and inner nets
 benches/sizing/xnx2_load.cir   arc_xnx2_1 X delay against XN load
-benches/sizing/runner.py       corner runs, checks, summary
+benches/sizing/run.tcl         corner runs, checks, summary
 ============================== ==========================================
 
 Each deck includes a ``setup.inc`` that the runner writes per run with

@@ -19,11 +19,11 @@ The schematics are in `cells/CELL/CELL.spice`, sized from the ngspice
 benches in `benches/sizing/` (see `doc/sizing.rst`). Each layout
 `cells/CELL/CELL.mag` is written by the Magic Tcl script beside it, on the
 row template of `magic/template.tcl` (`doc/template.rst`) with the device
-columns of `magic/draw.tcl` (`doc/layout.rst`). Both cells pass the
-sign-off's drc, abutment, lvs, pex, lef, original and logic checks. They
-have no Liberty yet, so every check that needs one stands in
-`signoff/pending`. Sites and areas are the lvs check's figures from
-`signoff run signoff/arithcells.toml` on 2026-12-22.
+columns of `magic/draw.tcl` (`doc/layout.rst`). Their Liberty files in
+`views/lib/` come from the project's characteriser (`doc/char.rst`) at the
+tt, ss, ff, sf and fs corners. Both cells pass every cell check of the
+sign-off, liberty, arcs and rebuilt included. Sites and areas are the lvs
+check's figures from `signoff run signoff/arithcells.toml` on 2026-12-22.
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
 The Verilog models in `views/verilog/` are generated from that table by
@@ -39,13 +39,15 @@ Two commands build and test the library from the repository root.
 | `make test` | runs the project's tests, then the sign-off                     |
 
 `make cells` builds the cells named in `DRAWN` in the Makefile, the cells
-whose layout exists. `make` writes everything into `build/` first. It copies
+whose layout exists. `make lib` characterises them at tt and ss, and
+`make corners` at ff, sf and fs, whose files are committed. `make` writes everything into `build/` first. It copies
 views into `views/` only once every cell has built, so a failed build leaves
 `views/` as it was.
 `make clean` removes `build/`.
 
 The command line `tclsh arith.tcl lvs CELL` runs the sign-off extraction for
-one cell and exits with its status.
+one cell and exits with its status. `tclsh arith.tcl char CELL -corner tt`
+characterises one cell at one corner into `build/char/tt/CELL.lib`.
 
 ## 3. Sign-off
 
