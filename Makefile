@@ -2,9 +2,9 @@
 # Makefile   builds and tests the arithcells views
 # ----------------------------------------------------------------------------
 
-CELLS      := arc_xor2_1 arc_xnx2_1
+CELLS      := arc_xor2_1 arc_xnx2_1 arc_mx2i_1
 # cells whose layout is drawn; the others stand in signoff/pending
-DRAWN      := arc_xor2_1 arc_xnx2_1
+DRAWN      := arc_xor2_1 arc_xnx2_1 arc_mx2i_1
 NPROC      := $(shell nproc 2>/dev/null || echo 1)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF    := $(shell command -v signoff 2>/dev/null || echo /opt/signoff/bin/signoff)

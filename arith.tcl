@@ -11,7 +11,8 @@ package require arithcells::char
 
 set usage {usage: tclsh arith.tcl VERB ...
   lvs CELL                 run signoff extract on CELL and report its result
-  char CELL -corner NAME   characterise CELL at one corner into build/char/NAME/CELL.lib}
+  char CELL -corner NAME   characterise CELL at one corner into build/char/NAME/CELL.lib
+  compare CELL KIT ...     bench CELL and a kit cell or compare/NAME.spice (-corner -slew -load -map)}
 
 proc usage_exit {} {
     puts stderr $::usage
@@ -112,6 +113,21 @@ proc verb_char_jobs {arguments} {
 }
 
 # ----------------------------------------------------------------------------
+# compare
+# ----------------------------------------------------------------------------
+
+proc verb_compare {arguments} {
+    package require arithcells::compare
+    if {[catch {arithcells::compare::command $arguments} message options]} {
+        if {[dict get $options -errorcode] eq {ARITHCELLS USAGE}} {
+            usage_exit
+        }
+        arithcells::fail [lindex [split $message \n] 0]
+    }
+    exit 0
+}
+
+# ----------------------------------------------------------------------------
 # Dispatch
 # ----------------------------------------------------------------------------
 
@@ -122,5 +138,6 @@ switch -- $verb {
     char-job  { verb_char_job $argv }
     char-lib  { verb_char_lib $argv }
     char-jobs { verb_char_jobs $argv }
+    compare   { verb_compare $argv }
     default   { usage_exit }
 }

@@ -27,3 +27,17 @@ cell arc_xnx2_1 {
         XN   "!(A^B)"
     }
 }
+
+
+# ----------------------------------------------------------------------------
+# Multiplexer
+# ----------------------------------------------------------------------------
+
+cell arc_mx2i_1 {
+    about    "two-input multiplexer, transmission gates on inverted inputs"
+    pins     {A0 A1 S X VDD VSS}
+    inputs   {A0 A1 S}
+    function {
+        X    "(!S&A0)|(S&A1)"
+    }
+}

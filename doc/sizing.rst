@@ -158,3 +158,48 @@ benches/sizing/run.tcl         corner runs, checks, summary
 
 Each deck includes a ``setup.inc`` that the runner writes per run with
 the model library, ``vdd`` and the temperature.
+
+8. arc_mx2i_1 widths
+====================
+
+``arc_mx2i_1`` has the transistor network of ``arc_xor2_1``, with the A
+buffer replaced by the A1 inverter, and keeps its widths. The device
+list of ``cells/arc_mx2i_1/arc_mx2i_1.spice`` follows.
+
+====== ==== ======== ======== ================================
+Device Type Width um Drives   Role
+====== ==== ======== ======== ================================
+XN1    n    0.42     a0n      inverter A0
+XP1    p    0.64     a0n      inverter A0
+XN2    n    0.42     a1n      inverter A1
+XP2    p    0.64     a1n      inverter A1
+XN3    n    0.42     sn       inverter S
+XP3    p    0.64     sn       inverter S
+XN4    n    0.50     m        gate 0, a0n to m, gate sn
+XP4    p    0.70     m        gate 0, a0n to m, gate S
+XN5    n    0.50     m        gate 1, a1n to m, gate S
+XP5    p    0.70     m        gate 1, a1n to m, gate sn
+XN6    n    0.74     X        output inverter
+XP6    p    1.12     X        output inverter
+====== ==== ======== ======== ================================
+
+The cell was run under the conditions of section 2, with the inputs
+stepped through all 24 single-input transitions, so that each input
+rises and falls in every state of the other two. The 12 transitions that
+switch X were timed, and X and m settled to the expected levels after
+all 24. This deck is not among the files of section 7. The worst delays
+from each input are given in the following table.
+
+====== ========== ========== ========== ==========
+Corner A0 to X    A1 to X    S to X     Worst
+====== ========== ========== ========== ==========
+tt     204.4 ps   206.5 ps   202.0 ps   206.5 ps
+ss     306.6 ps   310.3 ps   304.1 ps   310.3 ps
+ff     142.0 ps   143.1 ps   139.7 ps   143.1 ps
+====== ========== ========== ========== ==========
+
+The worst case at every corner is A1 falling with A0 and S high. The
+path has no buffer stage, so the cell is about 30 ps faster than
+``arc_xor2_1`` at tt. The netlist that the sign-off's pex check extracts
+from the layout, with junction and wiring capacitance, gave 207.5 ps at
+tt, 313.4 ps at ss and 143.1 ps at ff with the same deck.

@@ -24,6 +24,10 @@ namespace eval arithcells::char {
 
     # point where pin capacitance is read, indices into slews and loads
     variable cap_point {1 1}
+
+    # where a wide cell's states are scanned: the centre and both 1 fF
+    # corners, because the slowest state moves across the grid
+    variable scan_points {{2 2} {0 0} {4 0}}
 }
 
 # ----------------------------------------------------------------------------
@@ -45,6 +49,12 @@ proc arithcells::char::ports {cell} {
         error "build/extracted/$cell.spice has no subcircuit $cell"
     }
     return [string trim $ports]
+}
+
+# transistors in the extracted netlist
+proc arithcells::char::devices {cell} {
+    set text [arithcells::spice::read_file [netlist $cell]]
+    return [llength [regexp -all -inline -line {^[xXmM]\S*\s.*sg13_lv_[np]mos} $text]]
 }
 
 proc arithcells::char::outputs {cell} {
@@ -94,10 +104,17 @@ proc arithcells::char::job_name {pin state} {
     return $name
 }
 
+# A two-input cell has a job for each pin and state, because each state
+# has a group of its own. A wider cell has one job a pin, which scans every
+# state at three points and sweeps only the states that are slowest there.
 proc arithcells::char::jobs {cell} {
     set inputs [arithcells::cell $cell inputs]
     set result {}
     foreach pin $inputs {
+        if {[llength $inputs] > 2} {
+            lappend result [list $pin $pin scan]
+            continue
+        }
         set others [lsearch -all -inline -not -exact $inputs $pin]
         foreach state [vectors $others] {
             lappend result [list [job_name $pin $state] $pin $state]
@@ -121,15 +138,18 @@ proc arithcells::char::job {cell name} {
 # ----------------------------------------------------------------------------
 
 # Times of one grid point, ns. Each edge gets a window long enough for
-# every output to settle; the maximum step follows the expected output
-# transition, because a long step overstates a fast edge's slew.
-proc arithcells::char::plan {corner slew load} {
+# every output to settle; its fixed part grows with DEVICES, the cell's
+# transistor count, which stands in for the depth of its longest path. The
+# maximum step follows the expected output transition, because a long step
+# overstates a fast edge's slew.
+proc arithcells::char::plan {corner slew load {devices 16}} {
     variable lead
     variable pace
     set scale [dict get $pace $corner]
     set ramp [expr {$slew / 0.6}]
     set transition [expr {$scale * (0.03 + 7.0 * $load)}]
-    set settle [expr {$scale * (0.3 + 16.0 * $load) + 0.5 * $ramp}]
+    set depth [expr {0.3 * max(1.0, $devices / 16.0)}]
+    set settle [expr {$scale * ($depth + 16.0 * $load) + 0.5 * $ramp}]
     set window [expr {$ramp + $settle}]
     set step [expr {min(0.05, max(0.001, $transition / 10.0))}]
     set t1 $lead
@@ -143,7 +163,7 @@ proc arithcells::char::plan {corner slew load} {
     return $plan
 }
 
-proc arithcells::char::points {corner} {
+proc arithcells::char::points {corner {devices 16}} {
     variable slews
     variable loads
     set result {}
@@ -151,7 +171,7 @@ proc arithcells::char::points {corner} {
     foreach slew $slews {
         set j 0
         foreach load $loads {
-            lappend result [list $i $j [plan $corner $slew $load]]
+            lappend result [list $i $j [plan $corner $slew $load $devices]]
             incr j
         }
         incr i
@@ -198,6 +218,52 @@ proc arithcells::char::sweep_deck {corner cell pin state points} {
                 "alterparam t2=${t2}n" "alterparam cl=${load}p" reset \
                 "tran ${step}n ${stop}n 0 ${step}n" \
                 "wrdata point_${i}_$j [join $probes { }]"
+        }
+    }
+    lappend lines quit .endc .end
+    return [join $lines \n]\n
+}
+
+# Every state of the other inputs at a few points, in one process. RUNS is
+# a list of {LABEL STATE PLAN}; the side inputs follow alterparam.
+proc arithcells::char::scan_deck {corner cell pin runs} {
+    set inputs [arithcells::cell $cell inputs]
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set lines [list "* $cell $pin scan at $corner" \
+                   [arithcells::spice::header $corner] \
+                   ".include [netlist $cell]" \
+                   [instance $cell] \
+                   "vvdd vdd 0 {vdd}" "vvss vss 0 0"]
+    set first [lindex $runs 0 2]
+    set params [list ramp=[dict get $first ramp]n t1=[dict get $first t1]n \
+                    t2=[dict get $first t2]n cl=[dict get $first load]p]
+    set node [string tolower $pin]
+    lappend lines "vin $node 0 pwl(0 0 {t1} 0 {t1+ramp} {vdd} {t2} {vdd} {t2+ramp} 0)"
+    foreach side $others {
+        set name [string tolower $side]
+        lappend params level_$name=0
+        lappend lines "v$name $name 0 {level_$name}"
+    }
+    lappend lines ".param [join $params { }]"
+    set probes [list v($node)]
+    foreach output [outputs $cell] {
+        set out [string tolower $output]
+        lappend lines "cl_$out $out 0 {cl}"
+        lappend probes v($out)
+    }
+    lappend probes i(vvdd) i(vin)
+    set vdd [dict get [arithcells::spice::corner $corner] vdd]
+    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    foreach run $runs {
+        lassign $run label state plan
+        dict for {side value} $state {
+            lappend lines "alterparam level_[string tolower $side]=[expr {$value * $vdd}]"
+        }
+        dict with plan {
+            lappend lines "alterparam ramp=${ramp}n" "alterparam t1=${t1}n" \
+                "alterparam t2=${t2}n" "alterparam cl=${load}p" reset \
+                "tran ${step}n ${stop}n 0 ${step}n" \
+                "wrdata $label [join $probes { }]"
         }
     }
     lappend lines quit .endc .end
@@ -279,31 +345,36 @@ proc arithcells::char::measure {corner cell pin state plan waves} {
             dict set edge direction $out_direction
             dict set switched $output $edge
             # the supply charges a load only while it rises
-            set swing [expr {[arithcells::wave::at $times $wave $settle] - [arithcells::wave::at $times $wave $start]}]
+            set swing [expr {[arithcells::wave::at $times $wave $end] - [arithcells::wave::at $times $wave $start]}]
             set charge [expr {$charge + $load * $vdd * max(0.0, $swing)}]
         }
 
-        set energy [edge_energy $times $supply $vdd $start $settle $end $charge]
-
-        # pin charge from the input source
+        # Energy and pin charge over the whole window: internal nodes behind
+        # weak pull-ups still draw current after the outputs have settled.
+        set energy [edge_energy $times $supply $vdd $start $end $charge]
         set sign [expr {$direction eq "rise" ? -1.0 : 1.0}]
-        set pin_charge [expr {$sign * [arithcells::wave::integral $times $source $start $settle] * 1e3}]
+        set pin_charge [expr {$sign * [arithcells::wave::integral $times $source $start $end] * 1e3}]
 
         dict set result $direction [dict create outputs $switched energy $energy \
-            pin_charge $pin_charge settle [expr {$settle - $start}]]
+            pin_charge $pin_charge settle [expr {$settle - $start}] window [expr {$end - $start}]]
     }
     return $result
 }
 
-# Internal energy of an edge, pJ: the supply's energy from START to SETTLE
-# less leakage over that window and less CHARGE, the energy (pJ) that the
-# supply put on the loads. SUPPLY is the current drawn, A, against TIMES in
-# ns. Leakage is the mean of the static currents at START and at END, the
-# quiet ends of the edge's window.
-proc arithcells::char::edge_energy {times supply vdd start settle end charge} {
-    set drawn [expr {$vdd * [arithcells::wave::integral $times $supply $start $settle]}]
-    set static [expr {0.5 * $vdd * ([arithcells::wave::at $times $supply $start] + [arithcells::wave::at $times $supply $end])}]
-    return [expr {($drawn - $static * ($settle - $start)) * 1e3 - $charge}]
+# Energy of an edge, pJ: the supply's energy from START to END less CHARGE,
+# the energy (pJ) that the supply put on the loads. SUPPLY is the current
+# drawn, A, against TIMES in ns. Leakage over the window is taken off later
+# from the operating points of the leakage job, because the transient
+# current at a single time point swings by far more than the leakage.
+proc arithcells::char::edge_energy {times supply vdd start end charge} {
+    set drawn [expr {$vdd * [arithcells::wave::integral $times $supply $start $end]}]
+    return [expr {$drawn * 1e3 - $charge}]
+}
+
+# Leakage energy of a window, pJ: the mean of the leakage currents (A) of
+# the states before and after an edge, over WINDOW ns.
+proc arithcells::char::leakage_energy {vdd before after window} {
+    return [expr {0.5 * ($before + $after) * $vdd * $window * 1e3}]
 }
 
 # ----------------------------------------------------------------------------
@@ -337,8 +408,10 @@ proc arithcells::char::run_job {corner cell name} {
         }
         set result [dict create kind leakage currents $values runs [dict size $values] \
                         simulated 0.0 cpu [dict get $run cpu]]
+    } elseif {$state eq "scan"} {
+        set result [run_pin_job $corner $cell $pin $folder]
     } else {
-        set points [points $corner]
+        set points [points $corner [devices $cell]]
         set run [arithcells::spice::run $folder [sweep_deck $corner $cell $pin $state $points]]
         set measured [dict create]
         set simulated 0.0
@@ -354,6 +427,114 @@ proc arithcells::char::run_job {corner cell name} {
     }
     arithcells::spice::write_file [file join $folder result.tcl] $result\n
     return $result
+}
+
+# Scans every state of the other inputs at the scan points, then sweeps
+# the grid for each state that is slowest at one of them in a delay, a
+# transition or the energy of a set of switched outputs.
+proc arithcells::char::run_pin_job {corner cell pin folder} {
+    variable scan_points
+    set inputs [arithcells::cell $cell inputs]
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set states [vectors $others]
+    set grid [points $corner [devices $cell]]
+    set runs {}
+    set k 0
+    foreach state $states {
+        foreach point $scan_points {
+            lassign $point i j
+            set plan [lindex $grid [expr {$i * 5 + $j}] 2]
+            lappend runs [list scan_${k}_${i}_$j $state $plan]
+        }
+        incr k
+    }
+    set scan_folder [file join $folder scan]
+    set run [arithcells::spice::run $scan_folder [scan_deck $corner $cell $pin $runs]]
+    set cpu [dict get $run cpu]
+    set simulated 0.0
+    set scanned [dict create]
+    foreach entry $runs {
+        lassign $entry label state plan
+        set waves [arithcells::spice::read_waves [file join $scan_folder $label]]
+        lassign [split $label _] word k i j
+        dict set scanned $k $i,$j [measure $corner $cell $pin $state $plan $waves]
+        set simulated [expr {$simulated + [dict get $plan stop]}]
+        file delete [file join $scan_folder $label]
+    }
+
+    set chosen [slowest_states $cell $pin $states $scanned]
+    set sweeps {}
+    foreach k $chosen {
+        set state [lindex $states $k]
+        set sweep_folder [file join $folder [job_name $pin $state]]
+        set run [arithcells::spice::run $sweep_folder [sweep_deck $corner $cell $pin $state $grid]]
+        set measured [dict create]
+        foreach point $grid {
+            lassign $point i j plan
+            set waves [arithcells::spice::read_waves [file join $sweep_folder point_${i}_$j]]
+            dict set measured $i,$j [measure $corner $cell $pin $state $plan $waves]
+            set simulated [expr {$simulated + [dict get $plan stop]}]
+            file delete [file join $sweep_folder point_${i}_$j]
+        }
+        set cpu [expr {$cpu + [dict get $run cpu]}]
+        lappend sweeps [dict create kind sweep pin $pin state $state points $measured]
+    }
+    return [dict create kind pin pin $pin sweeps $sweeps scanned [llength $runs] \
+                chosen [lmap k $chosen {condition [lindex $states $k]}] \
+                runs [expr {[llength $runs] + 25 * [llength $chosen]}] \
+                simulated $simulated cpu $cpu]
+}
+
+# Indices of the states that are slowest at some scan point in some delay,
+# transition or set energy. SCANNED maps state index and point to measure's
+# result. States within a hair of each other are one: a state is added only
+# where every state chosen so far is more than 0.5 ps and 0.5 % (delays and
+# transitions) or 0.1 fJ and 0.5 % (energies) below the slowest, well inside
+# the arcs check's 5 % or 2 ps. The first state wins a tie.
+proc arithcells::char::slowest_states {cell pin states scanned} {
+    variable scan_points
+    set tables [dict create]
+    foreach point $scan_points {
+        set key [join $point ,]
+        dict for {k measured} $scanned {
+            set edges [dict get $measured $key]
+            set switched [lsort [dict keys [dict get $edges rise outputs]]]
+            foreach direction {rise fall} {
+                set edge [dict get $edges $direction]
+                dict for {output figures} [dict get $edge outputs] {
+                    foreach quantity {delay slew} {
+                        dict lappend tables "$key $output [dict get $figures direction] $quantity" \
+                            [list $k [dict get $figures $quantity]]
+                    }
+                }
+                dict lappend tables "$key energy {$switched} $direction" [list $k [dict get $edge energy]]
+            }
+        }
+    }
+    set chosen {}
+    foreach name [lsort [dict keys $tables]] {
+        set candidates [dict get $tables $name]
+        set top [lindex $candidates 0]
+        foreach candidate [lrange $candidates 1 end] {
+            if {[lindex $candidate 1] > [lindex $top 1]} {
+                set top $candidate
+            }
+        }
+        set slowest [lindex $top 1]
+        set floor [expr {[string match "* energy *" $name] ? 1e-4 : 5e-4}]
+        set margin [expr {max($floor, 0.005 * abs($slowest))}]
+        set covered 0
+        foreach candidate $candidates {
+            if {[lindex $candidate 0] in $chosen && [lindex $candidate 1] >= $slowest - $margin} {
+                set covered 1
+                break
+            }
+        }
+        if {!$covered} {
+            lappend chosen [lindex $top 0]
+        }
+    }
+    return [lsort -integer -unique $chosen]
 }
 
 proc arithcells::char::read_job {corner cell name} {
@@ -526,6 +707,27 @@ proc arithcells::char::timing_group {output pin sense when entries} {
     return $group
 }
 
+# A sweep's edge energies less the leakage of their windows. CURRENTS maps
+# the input bits, in the cell table's order, to the supply current.
+proc arithcells::char::less_leakage {cell vdd sweep currents} {
+    set inputs [arithcells::cell $cell inputs]
+    set pin [dict get $sweep pin]
+    set state [dict get $sweep state]
+    foreach level {0 1} {
+        set values [dict merge $state [dict create $pin $level]]
+        set bits [join [lmap input $inputs {dict get $values $input}] {}]
+        set current($level) [dict get $currents $bits]
+    }
+    dict for {point measured} [dict get $sweep points] {
+        foreach direction {rise fall} before {0 1} after {1 0} {
+            set edge [dict get $measured $direction]
+            set leak [leakage_energy $vdd $current($before) $current($after) [dict get $edge window]]
+            dict set sweep points $point $direction energy [expr {[dict get $edge energy] - $leak}]
+        }
+    }
+    return $sweep
+}
+
 # The whole cell at one corner from its job results.
 proc arithcells::char::cell_model {corner cell} {
     variable cap_point
@@ -536,13 +738,20 @@ proc arithcells::char::cell_model {corner cell} {
     set power {}
     set pins [dict create]
     set cost [dict create runs 0 simulated 0.0 cpu 0.0]
+    set leaked [read_job $corner $cell leakage]
     foreach pin $inputs {
         set sweeps {}
         foreach entry [jobs $cell] {
             lassign $entry name job_pin
             if {$job_pin ne $pin} continue
             set result [read_job $corner $cell $name]
-            lappend sweeps $result
+            if {[dict get $result kind] eq "pin"} {
+                foreach sweep [dict get $result sweeps] {
+                    lappend sweeps [less_leakage $cell $vdd $sweep [dict get $leaked currents]]
+                }
+            } else {
+                lappend sweeps [less_leakage $cell $vdd $result [dict get $leaked currents]]
+            }
             foreach key {runs simulated cpu} {
                 dict set cost $key [expr {[dict get $cost $key] + [dict get $result $key]}]
             }
@@ -567,7 +776,7 @@ proc arithcells::char::cell_model {corner cell} {
     }
 
     # leakage, pW
-    set result [read_job $corner $cell leakage]
+    set result $leaked
     set leakage {}
     foreach vector [vectors $inputs] {
         set bits [join [dict values $vector] {}]

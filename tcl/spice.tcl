@@ -106,7 +106,7 @@ proc arithcells::spice::run {folder deck} {
 # first line of a log that marks a failed run, or the fallback
 proc arithcells::spice::first_error {log fallback} {
     foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*error|timestep too small|aborted|singular matrix|could not find} $line]} {
+        if {[regexp -nocase {^\s*error|timestep too small|aborted|singular matrix|could not find|no such command} $line]} {
             return [string trim $line]
         }
     }
@@ -173,7 +173,7 @@ proc arithcells::spice::read_waves {path} {
         }
         set k 0
         foreach value $line {
-            if {![string is double -strict $value]} {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
                 error "$path line $row: '$value' is not a number"
             }
             lset data $k end+1 $value
