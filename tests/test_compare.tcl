@@ -153,6 +153,7 @@ proc refused {arguments csv word message} {
     check {$status != 0 && [line_count $stderr] == 1 && [string match *$word* $stderr]
            && ![file exists [file join $::results $csv]]} \
         "$message: [string trim $stderr]"
+    file delete -force [file join $::results [file rootname $csv]]
 }
 
 refused {no_such_cell sg13g2_xor2_1} no_such_cell_vs_sg13g2_xor2_1_tt.csv no_such_cell "unknown cell"
