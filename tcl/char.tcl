@@ -487,10 +487,11 @@ proc arithcells::char::run_pin_job {corner cell pin folder} {
 
 # Indices of the states that are slowest at some scan point in some delay,
 # transition or set energy. SCANNED maps state index and point to measure's
-# result. States within a hair of each other are one: a state is added only
-# where every state chosen so far is more than 0.5 ps and 0.5 % (delays and
-# transitions) or 0.1 fJ and 0.5 % (energies) below the slowest, well inside
-# the arcs check's 5 % or 2 ps. The first state wins a tie.
+# result. Near states count as one: a state is added only where every
+# state chosen so far is more than 1 ps and 2 % (delays and transitions) or
+# 0.1 fJ and 5 % (energies) below the slowest. Both margins lie inside the
+# arcs check's 5 % or 2 ps and its factor of 1.35 on energy, and they halve
+# the compressor's sweeps. The first state wins a tie.
 proc arithcells::char::slowest_states {cell pin states scanned} {
     variable scan_points
     set tables [dict create]
@@ -521,8 +522,11 @@ proc arithcells::char::slowest_states {cell pin states scanned} {
             }
         }
         set slowest [lindex $top 1]
-        set floor [expr {[string match "* energy *" $name] ? 1e-4 : 5e-4}]
-        set margin [expr {max($floor, 0.005 * abs($slowest))}]
+        if {[string match "* energy *" $name]} {
+            set margin [expr {max(1e-4, 0.05 * abs($slowest))}]
+        } else {
+            set margin [expr {max(1e-3, 0.02 * abs($slowest))}]
+        }
         set covered 0
         foreach candidate $candidates {
             if {[lindex $candidate 0] in $chosen && [lindex $candidate 1] >= $slowest - $margin} {
