@@ -18,7 +18,7 @@ MISSING    += $(if $(wildcard magic/build.tcl),,magic/build.tcl)
 # one magic per cell, in parallel
 MAKEFLAGS  += --jobs=$(NPROC) --output-sync=target
 
-.PHONY: all cells lib corners verilog test clean check-sources
+.PHONY: all cells lib corners verilog block test clean check-sources
 .DEFAULT_GOAL := all
 
 # in order: characterisation reads the extracted netlists, the models the tt Liberty
@@ -97,6 +97,14 @@ verilog:
 	tclsh tcl/verilog.tcl -to build/verilog -lib views/lib/$(STEM_tt).lib $(CELLS)
 	@mkdir -p views/verilog
 	cp $(CELLS:%=build/verilog/%.v) views/verilog/
+
+# ----------------------------------------------------------------------------
+# Multiplier block
+# ----------------------------------------------------------------------------
+
+block:
+	tclsh tcl/mult.tcl -design hybrid -to build/mult8
+	tclsh tests/test_mult8.tcl views/verilog
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
