@@ -2,9 +2,9 @@
 # Makefile   builds and tests the arithcells views
 # ----------------------------------------------------------------------------
 
-CELLS      := arc_xor2_1 arc_xnx2_1 arc_mx2i_1
+CELLS      := arc_xor2_1 arc_xnx2_1 arc_mx2i_1 arc_cmp42_1
 # cells whose layout is drawn; the others stand in signoff/pending
-DRAWN      := arc_xor2_1 arc_xnx2_1 arc_mx2i_1
+DRAWN      := arc_xor2_1 arc_xnx2_1 arc_mx2i_1 arc_cmp42_1
 NPROC      := $(shell nproc 2>/dev/null || echo 1)
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SIGNOFF    := $(shell command -v signoff 2>/dev/null || echo /opt/signoff/bin/signoff)
@@ -35,7 +35,7 @@ check-sources:
 	@$(if $(strip $(MISSING)),echo "error: $(firstword $(MISSING)) missing" >&2; exit 1,true)
 
 .SECONDEXPANSION:
-build/gds/%.gds build/lef/%.lef: $$(wildcard cells/%/%.mag) $$(wildcard magic/build.tcl) | check-sources
+build/gds/%.gds build/lef/%.lef: $$(wildcard cells/$$*/$$*.mag) $$(wildcard magic/build.tcl) | check-sources
 	@mkdir -p build/gds build/lef build/log
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) magic/build.tcl \
 	    </dev/null >build/log/$*.magic.log 2>&1 \

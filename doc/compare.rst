@@ -101,8 +101,9 @@ buffer of ideal switches against C VDD^2 and the failing inputs.
 
 The ratios below are cell / kit at tt, 0.0966 ns and 0.0234 pF, from
 ``tclsh arith.tcl compare arc_xor2_1 sg13g2_xor2_1``,
-``tclsh arith.tcl compare arc_xnx2_1 compare/kit_xnx2.spice`` and
-``tclsh arith.tcl compare arc_mx2i_1 sg13g2_mux2_1``.
+``tclsh arith.tcl compare arc_xnx2_1 compare/kit_xnx2.spice``,
+``tclsh arith.tcl compare arc_mx2i_1 sg13g2_mux2_1`` and
+``tclsh arith.tcl compare arc_cmp42_1 compare/kit_cmp42.spice``.
 
 =========== ============================== ===== ===== =========== ========== ===========
 Cell        Kit                            Area  Delay Energy mean Energy max Run
@@ -110,7 +111,7 @@ Cell        Kit                            Area  Delay Energy mean Energy max Ru
 arc_xor2_1  sg13g2_xor2_1                  1.250 1.090 1.924       1.294      2026-12-22
 arc_xnx2_1  sg13g2_xor2_1 + sg13g2_xnor2_1 0.938 1.547 1.955       1.178      2026-12-22
 arc_mx2i_1  sg13g2_mux2_1                  1.000 0.875 0.856       0.691      2026-12-22
-arc_cmp42_1 ``compare/kit_cmp42.spice``    \-    \-    \-          \-         not yet run
+arc_cmp42_1 ``compare/kit_cmp42.spice``    0.923 1.784 1.368       1.179      2026-12-22
 =========== ============================== ===== ===== =========== ========== ===========
 
 The absolute figures of the same runs are given below.
@@ -125,6 +126,13 @@ energy mean, fJ             10.75      5.59          10.91      5.58
 energy max, fJ              14.47      11.18         12.13      10.30
 leakage, pW                 201        132           251        271
 =========================== ========== ============= ========== =========
+
+The compressor's absolute figures are 87.09 against 94.35 um2, 976
+against 547 ps (X1 to S), 34.0 against 24.8 fJ mean energy per output
+transition and 660 against 997 pW leakage. Its worst path passes the X2
+inverter and buffer, two pass-transistor modules whose high levels are
+restored by 0.30 um pull-ups, a transmission gate and the output inverter,
+and the kit's equivalent is faster at 1.2 V.
 
 The project cells are slower at this point because every input drives
 gates only, which adds an inverter to each path. Their output transitions

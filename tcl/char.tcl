@@ -290,7 +290,7 @@ proc arithcells::char::leakage_deck {corner cell} {
             lappend lines "alterparam level_[string tolower $pin]=[expr {$value * $vdd}]"
         }
         lappend lines reset op "let supply = -i(vvdd)" \
-            "echo \"leakage [join [dict values $vector] {}] \$&supply\""
+            "echo \"leakage [join [dict values $vector] {}] \$&supply\" >> leakage.txt"
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n
@@ -392,9 +392,11 @@ proc arithcells::char::run_job {corner cell name} {
     file delete -force $folder
     file mkdir $folder
     if {$name eq "leakage"} {
+        # the values go to a file of their own, because ngspice's notes on
+        # stderr can land inside a line of its log
         set run [arithcells::spice::run $folder [leakage_deck $corner $cell]]
         set values [dict create]
-        foreach line [split [dict get $run log] \n] {
+        foreach line [split [arithcells::spice::read_file [file join $folder leakage.txt]] \n] {
             if {[regexp {^leakage ([01]+) (\S+)$} $line -> bits current]} {
                 if {![string is double -strict $current]} {
                     error "leakage of $cell at $corner: '$current' is not a number"
@@ -640,13 +642,33 @@ proc arithcells::char::groups {cell pin sweeps} {
 
     # Power: states grouped by the outputs an edge switches; each output
     # of a set carries the set's largest edge energy over its size.
-    set sets [dict create]
-    dict for {key edges} $energy {
-        set switched [lsort [lindex [dict get $edges rise 0] 0]]
-        dict lappend sets $switched $key
+    # The when of a set names every state of the other inputs that switches
+    # it, swept or not; its tables come from the swept states among them.
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    set members [dict create]
+    foreach state [vectors $others] {
+        set switched {}
+        foreach output [outputs $cell] {
+            if {[output_edge $cell $pin $state $output rise] ne "none"} {
+                lappend switched $output
+            }
+        }
+        dict lappend members [lsort $switched] [condition $state]
     }
-    dict for {switched keys} $sets {
-        set when [expr {[dict size $sets] == 1 ? "" : [join [lmap key $keys {string cat ( $key )}] |]}]
+    set sets [dict create]
+    dict for {switched names} $members {
+        set keys [lmap key $names {
+            if {![dict exists $energy $key]} continue
+            set key
+        }]
+        if {[llength $keys] == 0} {
+            error "$cell $pin: no swept state switches {$switched}"
+        }
+        dict set sets $switched [list $names $keys]
+    }
+    dict for {switched entry} $sets {
+        lassign $entry names keys
+        set when [expr {[dict size $sets] == 1 ? "" : [join [lmap key $names {string cat ( $key )}] |]}]
         if {[llength $switched] == 0} {
             set group [dict create pin $pin related $pin when $when]
             foreach direction {rise fall} {

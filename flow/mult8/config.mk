@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# config.mk   ORFS settings of the mult8 block on ihp-sg13g2
+# ----------------------------------------------------------------------------
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+PROJECT  := $(abspath $(FLOW_DIR)/../..)
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+
+export DESIGN_NAME   = mult8
+export PLATFORM      = ihp-sg13g2
+
+MULT8_VERILOG       ?= $(PROJECT)/build/mult8/mult8.v
+export VERILOG_FILES = $(MULT8_VERILOG)
+export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
+
+# read again after clock tree synthesis, when SDC_FILE is no longer set
+export MULT8_SDC     = $(SDC_FILE)
+
+# ----------------------------------------------------------------------------
+# Project cells
+# ----------------------------------------------------------------------------
+
+MULT8_LEF_DIR ?= $(PROJECT)/views/lef
+CELL_LEFS     := $(sort $(wildcard $(MULT8_LEF_DIR)/arc_*.lef))
+CELLS         := $(basename $(notdir $(CELL_LEFS)))
+
+export ADDITIONAL_LEFS      = $(CELL_LEFS)
+export ADDITIONAL_GDS       = $(CELLS:%=$(PROJECT)/build/gds/%.gds)
+MULT8_LIB_DIR ?= $(PROJECT)/views/lib
+
+export ADDITIONAL_TYP_LIBS  = $(MULT8_LIB_DIR)/arithcells_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(MULT8_LIB_DIR)/arithcells_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(MULT8_LIB_DIR)/arithcells_fast_1p32V_m40C.lib
+
+# ----------------------------------------------------------------------------
+# Synthesis
+# ----------------------------------------------------------------------------
+
+# The netlist is already mapped, so Yosys only flattens it. The tree keeps
+# its cells and nets from then on.
+export POST_SYNTH_TCL = $(FLOW_DIR)/dont_touch.tcl
+
+# ----------------------------------------------------------------------------
+# Floorplan and supply
+# ----------------------------------------------------------------------------
+
+export CORE_UTILIZATION  = 60
+export CORE_ASPECT_RATIO = 1
+MULT8_MARGIN            ?= 3.78
+export CORE_MARGIN       = $(MULT8_MARGIN)
+export PLACE_DENSITY     = 0.70
+export PDN_TCL           = $(FLOW_DIR)/pdn.tcl
+export MAKE_TRACKS       = $(FLOW_DIR)/tracks.tcl
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+export CORNERS                = slow fast
+export HOLD_SLACK_MARGIN      = 0.05
+export TNS_END_PERCENT        = 100
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# ----------------------------------------------------------------------------
+# Routing and fill
+# ----------------------------------------------------------------------------
+
+export OR_SEED    = 7
+# decap cells break M1.b in the kit deck, so plain fill only
+export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
