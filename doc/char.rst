@@ -44,15 +44,28 @@ a tenth of the output transition expected at its load, between 1 and 50 ps.
 The two-input cells follow the kit's sg13g2_xor2_1. Each pin and output has
 a positive_unate and a negative_unate group, each with the ``when`` of its
 state, and a non_unate group without ``when`` that holds the pointwise
-maximum of both states. Cells of three or more inputs will get one group a
-pin and output, with the pointwise maximum over the states.
+maximum of both states. Cells of three or more inputs get one group a pin
+and output, with the pointwise maximum over the swept states.
+
+For such a cell one job a pin first runs every state of the other inputs
+at three points, the centre of the grid and both 1 fF corners, because the
+slowest state moves across the grid. It then sweeps the whole grid for each
+state that is slowest at one of those points in some delay, transition or
+set energy. A state is left out where one already chosen lies within 1 ps
+and 2 % (delays and transitions) or 0.1 fJ and 5 % (energies) of the
+slowest, which is inside the arcs check's 5 % or 2 ps and its factor of
+1.35 on energy. At tt this sweeps 7, 5, 6, 4 and 3 of the 16 states of
+the compressor's pins X1, X2, X3, X4 and CI.
 
 The internal energy of an edge is the supply's energy from the edge's start
 to the settling point, less leakage over that time and less C VDD (V_end -
 V_start) for every load that the edge charges. The energy is divided among
 the outputs that the edge switches, so that the tables of one edge add up to
 one measured edge. An A or B edge of arc_xnx2_1 switches X and XN in every
-state, so each of the two tables holds half of it and needs no ``when``.
+state, so each of the two tables holds half of it and needs no ``when``. An
+X1 edge of arc_cmp42_1 switches S alone, S and C, S and CO, or all three,
+so each output's internal_power for X1 has a ``when`` for each of those
+sets, naming every state that switches it.
 
 Pin capacitance is the charge drawn from the input's source over an edge,
 divided by the supply, at 0.0966 ns and 0.0234 pF, the largest over states.
@@ -85,19 +98,27 @@ recomputes it and fails, asking for ``make corners``, on any difference.
 
 The characteriser writes each cell's runs, simulated time and CPU time to
 ``build/char/cost.txt``, and CI prints them. The figures below are from
-``make lib`` and ``make corners`` on 2026-12-22 on 8 cores. The budget is
-20 core minutes a corner for the whole library.
+``make lib`` on 2026-12-22 on 8 cores. The budget is 20 core minutes a
+corner for the whole library, and the four cells take 11.2 minutes at tt
+and 9.3 at ss.
 
 ====== ============= ====== ================ ============
 Corner Cell          Runs   Simulated, ns    CPU, s
 ====== ============= ====== ================ ============
-tt     arc_xor2_1    104    851              13.3
-tt     arc_xnx2_1    104    851              13.0
-ss     arc_xor2_1    104    1148             9.7
-ss     arc_xnx2_1    104    1148             13.1
+tt     arc_xor2_1    104    851              13.8
+tt     arc_xnx2_1    104    851              20.3
+tt     arc_mx2i_1    344    2773             48.9
+tt     arc_cmp42_1   897    7890             589.1
+ss     arc_xor2_1    104    1148             9.2
+ss     arc_xnx2_1    104    1148             10.9
+ss     arc_mx2i_1    344    3697             30.7
+ss     arc_cmp42_1   872    10397            506.9
 ====== ============= ====== ================ ============
 
-``make corners`` took a similar 10 to 15 s of CPU a cell and corner.
+``make corners`` took 8 to 10 minutes of CPU a corner for the compressor.
+A second compressor of the same size would take the library to about 21
+minutes at tt, so arc_cmp42_2 must share or shorten sweeps, as the pending
+list records.
 
 5. Delay beside the kit
 =======================
@@ -115,5 +136,6 @@ ss     331 / 264             385 / 390             397 / 505
 ff     151 / 129             171 / 173             181 / 215
 ====== ===================== ===================== =====================
 
-The sign-off's arcs check re-simulated the tt, ss and ff files and passed
-330 of 330 items (``signoff run signoff/arithcells.toml``, 2026-12-22).
+The sign-off's arcs check re-simulated the tt, ss and ff files of the four
+cells and passed 704 of 704 items (``signoff run signoff/arithcells.toml``,
+2026-12-22).

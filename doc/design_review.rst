@@ -35,8 +35,10 @@ the arithcells architecture.
        with 1 fF and then 0.3 pF and holds the X delay of all eight arcs
        within 5 %. The worst change was 3.15 % at tt, 3.48 % at ss and
        2.92 % at ff on the extracted netlist, and 4.05 %, 4.58 % and 3.74 %
-       on the schematic. The restore bench of module 1 comes with
-       arc_cmp42_1.
+       on the schematic. benches/cmp42_restore.sp, row module1_restore,
+       steps arc_cmp42_1 through a Gray code at every corner at -40 C and
+       125 C and holds every output within 10 % of its rail 2 ns after each
+       edge. The worst was 0.12 % at ss and -40 C on the extracted netlist.
    * - DR2
      - The block is timed at the fast corner, but only tt and ss Liberty
        were planned. The fast timing then had no view of the library's
@@ -110,9 +112,9 @@ the arithcells architecture.
      - high
      - The edge energy is divided among the outputs that switch, so the
        tables of one edge add up to one measured edge (section 6.3, DR13).
-     - On arc_xnx2_1, the X and XN energy of one A edge against the supply
-       energy less both loads' charge, within 5 %, comes with the
-       characteriser.
+     - tests/test_char_sim.tcl adds the X and XN shares of A edges of
+       arc_xnx2_1 and compares them with the supply energy of the edge over
+       10 ns less both loads' charge, within 5 %.
    * - DR11
      - At 600 to 730 runs and 1.3 s a run, one compressor took 13 core
        minutes a corner. Two compressors broke the library budget of
@@ -121,9 +123,10 @@ the arithcells architecture.
      - CI characterises tt and ss only. One ngspice process serves a sweep,
        with per-point steps and per-edge settling, and the budget is
        20 core minutes a corner (section 6.4).
-     - build/char/cost.txt and the CI totals on the run that brings
-       arc_cmp42_1, and the run-count bound test, which comes with the
-       characteriser.
+     - build/char/cost.txt: arc_cmp42_1 took 9.8 CPU minutes at tt and
+       8.4 at ss, and the four cells 11.2 and 9.3, within 20 a corner.
+       tests/test_runs.tcl bounds each cell's runs by its pins and states.
+       The second compressor stands on the pending list.
    * - DR12
      - One group without ``when`` for a cell of three or more inputs held
        the state that is slowest at the grid centre. In the kit's
@@ -134,9 +137,10 @@ the arithcells architecture.
      - Side states are scanned at the centre and at both 1 fF corners.
        Every state that is slowest at any of them is swept, and the table
        holds their pointwise maximum (section 6.2).
-     - A characteriser test with two states whose order flips across the
-       grid, given in both orders, comes with the characteriser, and the
-       arcs check with arc_cmp42_1.
+     - tests/test_wave.tcl gives two states whose order flips across the
+       grid in both orders and checks the pointwise maximum for rise and
+       fall. The arcs check passed 704 of 704 items on the four cells,
+       arc_cmp42_1 included, at tt, ss and ff.
    * - DR13
      - The equal energy split used one state's count of switching outputs.
        An X1 edge of a compressor costs 55 to 64 fJ whether it switches S
@@ -147,8 +151,10 @@ the arithcells architecture.
      - Each output's internal_power carries a ``when`` for every set of
        outputs that the edge switches, holding the edge energy over the
        set's size (section 6.3).
-     - A test that, for every set, the switching outputs' tables add up to
-       the measured edge within 10 % comes with arc_cmp42_1.
+     - tests/test_energy_sets.tcl simulates an X1 edge of arc_cmp42_1 in
+       every state again and checks, for each of the four sets, that the
+       set's tables add up to its largest edge within 10 %. The widest gap
+       was 4.8 % (S and CO).
    * - DR14
      - A run ended at the 1 % settling point, where only 0.99 C V^2 has
        reached the load, while the full C V^2 was subtracted. At 0.3 pF the
@@ -156,9 +162,12 @@ the arithcells architecture.
        +1.8 fJ over 30 ns).
      - medium
      - The charge actually put on each load, C VDD (V_end - V_start), is
-       subtracted (section 6.3).
-     - Internal energy at 0.3 pF against a 30 ns window, within 5 % or
-       0.5 fJ, comes with the characteriser.
+       subtracted (section 6.3). The characteriser integrates over the
+       edge's whole window, which ends after every node has settled, and
+       takes leakage from the operating points of its leakage job.
+     - tests/test_char_sim.tcl compares the internal energy of an
+       arc_xor2_1 edge at 0.3 pF with the same edge over a 30 ns window,
+       within 5 % or 0.5 fJ.
    * - DR15
      - By the plan's own rules a corner needs about 2,720 runs for the
        library, 36 core minutes at 0.8 s a point, and CI came to about
@@ -169,8 +178,9 @@ the arithcells architecture.
        step that each output edge allows and edges that end at settling.
        A 50 ps step moved a 1,873 ps delay at 0.3 pF by 4 ps. The CI sum
        is corrected (section 12).
-     - build/char/cost.txt against 20 core minutes a corner and the stage
-       times of .ci/run come with the characteriser.
+     - build/char/cost.txt against 20 core minutes a corner, printed with
+       the stage times by .ci/run: 11.2 minutes at tt and 9.3 at ss for the
+       four cells (make lib, 2026-12-22).
    * - DR16
      - A hash over the extracted netlists alone leaves the committed ff
        Liberty stale after a change to the characteriser, the function
@@ -180,5 +190,7 @@ the arithcells architecture.
      - One hash covers every input of a corner: netlists, characteriser
        sources, cells.tcl, corner settings, model files and the ngspice
        version (section 6.1).
-     - The hash test, which fails on a change to each kind of input, comes
-       with ``make corners``.
+     - tests/test_hash.tcl changes each kind of input on a copy and sees
+       the hash move, and tests/test_corners.tcl fails, asking for
+       ``make corners``, when a committed ff, sf or fs file no longer
+       matches its inputs.

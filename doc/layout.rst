@@ -77,6 +77,8 @@ Cell           Sites   Area/um2  Kit's nearest
 ============== ======= ========= ============================================
 arc_xor2_1     10      18.14     sg13g2_xor2_1, 8 sites, 14.52 um2
 arc_xnx2_1     15      27.22     sg13g2_xor2_1 and sg13g2_xnor2_1, 29.03 um2
+arc_mx2i_1     10      18.14     sg13g2_mux2_1, 10 sites, 18.14 um2
+arc_cmp42_1    48      87.09     four sg13g2_xor2_1 and two sg13g2_mux2_1, 94.35 um2
 ============== ======= ========= ============================================
 
 arc_xor2_1 needs two diffusion breaks, because the pass gates' outer
@@ -84,5 +86,17 @@ diffusions carry an and ab in opposite rows. Its wiring uses four Metal2
 wires. arc_xnx2_1 puts the four pass devices in one nMOS chain under its
 two pull-ups, whose gates cross over in the gap. It uses six Metal2 wires
 and three spacers that keep gate pads clear of the straps beside them.
-Both cells keep their signal pins on Metal1, where a Metal2 track can
-reach them from above.
+arc_mx2i_1 has arc_xor2_1's columns, with the buffer of A replaced by the
+inverter of A1. arc_cmp42_1 runs, from left to right, the CO output
+inverter and the X1 inverter on one supply column, the CO pass pair,
+module 1 for X1 and X2 with the X2 inverter and buffer, module 1 for
+X1^X2 and X3^X4, the X3 inverter, the X4 inverter and buffer with module 1
+for X3 and X4, the C pass pair, the CI and C inverters on one supply
+column, and the S pass pair and inverter. The inter-block nets run on nine
+Metal2 tracks. A contact column with a contact on one side only carries
+its Metal1 across the row to any track, and two gate contacts rise in
+Metal1 to theirs, so no Metal2 wire crosses another.
+
+Every cell keeps its signal pins on Metal1, where a Metal2 track can reach
+them from above. The Metal2 inside arc_xnx2_1 and arc_cmp42_1 is an
+obstruction in their LEF, so the router reaches those pins between it.

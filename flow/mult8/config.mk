@@ -47,11 +47,12 @@ export POST_SYNTH_TCL = $(FLOW_DIR)/dont_touch.tcl
 # Floorplan and supply
 # ----------------------------------------------------------------------------
 
-export CORE_UTILIZATION  = 60
+MULT8_UTILIZATION       ?= 72
+export CORE_UTILIZATION  = $(MULT8_UTILIZATION)
 export CORE_ASPECT_RATIO = 1
 MULT8_MARGIN            ?= 3.78
 export CORE_MARGIN       = $(MULT8_MARGIN)
-export PLACE_DENSITY     = 0.70
+export PLACE_DENSITY     = 0.78
 export PDN_TCL           = $(FLOW_DIR)/pdn.tcl
 export MAKE_TRACKS       = $(FLOW_DIR)/tracks.tcl
 
@@ -72,5 +73,7 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # ----------------------------------------------------------------------------
 
 export OR_SEED    = 7
+MULT8_USE_FILL   ?= 1
+export USE_FILL  = $(MULT8_USE_FILL)
 # decap cells break M1.b in the kit deck, so plain fill only
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1

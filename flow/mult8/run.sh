@@ -61,8 +61,8 @@ read_db $results/6_final.odb
 set ::clock_tree_built 1
 read_sdc $root/flow/mult8/constraint.sdc
 read_spef $results/6_final.spef
-puts "setup_slack [format %.3f [sta::worst_slack_cmd max]]"
-puts "hold_slack  [format %.3f [sta::worst_slack_cmd min]]"
+puts "setup_slack [sta::format_time [sta::worst_slack_cmd max] 3]"
+puts "hold_slack [sta::format_time [sta::worst_slack_cmd min] 3]"
 report_checks -path_delay max -format full_clock_expanded
 report_checks -path_delay min
 EOF

@@ -14,6 +14,8 @@ cells are listed below, and more follow.
 |--------------|----------------------------------------|------------------|-------|----------|
 | `arc_xor2_1` | two-input exclusive OR                 | A B X VDD VSS    | 10    | 18.14    |
 | `arc_xnx2_1` | two-input exclusive OR with complement | A B X XN VDD VSS | 15    | 27.22    |
+| `arc_mx2i_1` | two-input multiplexer, X = S ? A1 : A0 | A0 A1 S X VDD VSS | 10   | 18.14    |
+| `arc_cmp42_1` | hybrid 4-2 compressor                 | X1 X2 X3 X4 CI S C CO VDD VSS | 48 | 87.09 |
 
 The schematics are in `cells/CELL/CELL.spice`, sized from the ngspice
 benches in `benches/sizing/` (see `doc/sizing.rst`). Each layout
@@ -21,8 +23,12 @@ benches in `benches/sizing/` (see `doc/sizing.rst`). Each layout
 row template of `magic/template.tcl` (`doc/template.rst`) with the device
 columns of `magic/draw.tcl` (`doc/layout.rst`). Their Liberty files in
 `views/lib/` come from the project's characteriser (`doc/char.rst`) at the
-tt, ss, ff, sf and fs corners. Both cells pass every cell check of the
-sign-off, liberty, arcs and rebuilt included. Sites and areas are the lvs
+tt, ss, ff, sf and fs corners. The four cells pass every cell check of the
+sign-off, liberty, arcs and rebuilt included, and the compressor's spec
+rows stand as `signoff/pending` says. `tclsh arith.tcl compare CELL KIT`
+sets a cell beside the kit's nearest (`doc/compare.rst`), and `make block`
+writes the 8x8 multiplier and checks all its products in Icarus
+(`doc/mult8.rst`). Sites and areas are the lvs
 check's figures from `signoff run signoff/arithcells.toml` on 2026-12-22.
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
