@@ -203,6 +203,19 @@ proc arithcells::char::sweep_deck {corner cell pin state points} {
     dict for {side value} $state {
         lappend lines "v[string tolower $side] [string tolower $side] 0 [expr {$value ? "{vdd}" : 0}]"
     }
+    lassign [loads $cell $node] load_lines probes
+    lappend lines {*}$load_lines .control "set wr_singlescale" "set wr_vecnames"
+    foreach point $points {
+        lassign $point i j plan
+        lappend lines {*}[point_lines $plan point_${i}_$j $probes]
+    }
+    lappend lines quit .endc .end
+    return [join $lines \n]\n
+}
+
+# the same load on every output, and the probes of a point's waveform file
+proc arithcells::char::loads {cell node} {
+    set lines {}
     set probes [list v($node)]
     foreach output [outputs $cell] {
         set out [string tolower $output]
@@ -210,18 +223,17 @@ proc arithcells::char::sweep_deck {corner cell pin state points} {
         lappend probes v($out)
     }
     lappend probes i(vvdd) i(vin)
-    lappend lines .control "set wr_singlescale" "set wr_vecnames"
-    foreach point $points {
-        lassign $point i j plan
-        dict with plan {
-            lappend lines "alterparam ramp=${ramp}n" "alterparam t1=${t1}n" \
-                "alterparam t2=${t2}n" "alterparam cl=${load}p" reset \
-                "tran ${step}n ${stop}n 0 ${step}n" \
-                "wrdata point_${i}_$j [join $probes { }]"
-        }
+    return [list $lines $probes]
+}
+
+# control lines that run one point and write its waveforms to LABEL
+proc arithcells::char::point_lines {plan label probes} {
+    dict with plan {
+        return [list "alterparam ramp=${ramp}n" "alterparam t1=${t1}n" \
+                    "alterparam t2=${t2}n" "alterparam cl=${load}p" reset \
+                    "tran ${step}n ${stop}n 0 ${step}n" \
+                    "wrdata $label [join $probes { }]"]
     }
-    lappend lines quit .endc .end
-    return [join $lines \n]\n
 }
 
 # Every state of the other inputs at a few points, in one process. RUNS is
@@ -245,26 +257,15 @@ proc arithcells::char::scan_deck {corner cell pin runs} {
         lappend lines "v$name $name 0 {level_$name}"
     }
     lappend lines ".param [join $params { }]"
-    set probes [list v($node)]
-    foreach output [outputs $cell] {
-        set out [string tolower $output]
-        lappend lines "cl_$out $out 0 {cl}"
-        lappend probes v($out)
-    }
-    lappend probes i(vvdd) i(vin)
+    lassign [loads $cell $node] load_lines probes
     set vdd [dict get [arithcells::spice::corner $corner] vdd]
-    lappend lines .control "set wr_singlescale" "set wr_vecnames"
+    lappend lines {*}$load_lines .control "set wr_singlescale" "set wr_vecnames"
     foreach run $runs {
         lassign $run label state plan
         dict for {side value} $state {
             lappend lines "alterparam level_[string tolower $side]=[expr {$value * $vdd}]"
         }
-        dict with plan {
-            lappend lines "alterparam ramp=${ramp}n" "alterparam t1=${t1}n" \
-                "alterparam t2=${t2}n" "alterparam cl=${load}p" reset \
-                "tran ${step}n ${stop}n 0 ${step}n" \
-                "wrdata $label [join $probes { }]"
-        }
+        lappend lines {*}[point_lines $plan $label $probes]
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n

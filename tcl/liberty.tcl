@@ -125,6 +125,15 @@ proc arithcells::liberty::group_label {cell kind group} {
 # Text output
 # ----------------------------------------------------------------------------
 
+# a group's pin and related pin must both be pins of the cell
+proc arithcells::liberty::both_pins {label name pins pin related} {
+    foreach one [list $pin $related] {
+        if {![dict exists $pins $one]} {
+            error "$label: $one is not a pin of $name"
+        }
+    }
+}
+
 proc arithcells::liberty::put {depth text} {
     variable lines
     lappend lines "[string repeat {  } $depth]$text"
@@ -386,12 +395,7 @@ proc arithcells::liberty::cell_lines {cell context} {
         set pin     [dict get $group pin]
         set related [dict get $group related]
         set label   [group_label $name timing $group]
-        if {![dict exists $pins $pin]} {
-            error "$label: $pin is not a pin of $name"
-        }
-        if {![dict exists $pins $related]} {
-            error "$label: $related is not a pin of $name"
-        }
+        both_pins $label $name $pins $pin $related
         if {$pin ni $outputs} {
             error "$label: $pin is not an output"
         }
@@ -440,12 +444,7 @@ proc arithcells::liberty::cell_lines {cell context} {
         set pin     [dict get $group pin]
         set related [dict get $group related]
         set label   [group_label $name power $group]
-        if {![dict exists $pins $pin]} {
-            error "$label: $pin is not a pin of $name"
-        }
-        if {![dict exists $pins $related]} {
-            error "$label: $related is not a pin of $name"
-        }
+        both_pins $label $name $pins $pin $related
         if {$related ni $inputs} {
             error "$label: $related is not an input"
         }

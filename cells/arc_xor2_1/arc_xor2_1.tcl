@@ -2,101 +2,18 @@
 # arc_xor2_1.tcl   layout of arc_xor2_1 (Magic)
 # ----------------------------------------------------------------------------
 
-source [file join [file dirname [file normalize [info script]]] .. .. magic draw.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. magic passpair.tcl]
 cd [file dirname [file normalize [info script]]]
 
-# ----------------------------------------------------------------------------
-# Columns: output and B inverters, pass gates, A inverter and buffer
-# ----------------------------------------------------------------------------
-
-begin_cell arc_xor2_1 {
-    {c X X}
-    {g xn xn 0.74 1.12}
-    {c VSS VDD}
-    {g B B 0.42 0.64}
-    {c bn bn}
-    {b}
-    {c an ab}
-    {g bn bn 0.50 0.70}
-    {c xn xn}
-    {g B B 0.50 0.70}
-    {c ~ an}
-    {b n}
-    {c ab ab}
-    {g an an 0.42 0.64}
-    {c VSS VDD}
-    {g A A 0.42 0.64}
-    {c an an}
-}
-
-# gap tracks and Metal2 levels
-set low   1.44
-set high  1.96
-set nlev  0.73
-set plev1 2.75
-set plev2 3.16
-
-# ----------------------------------------------------------------------------
-# Gate contacts
-# ----------------------------------------------------------------------------
-
-gate_contact 1  $low  both  0.085
-gate_contact 3  $high both -0.085
-gate_contact 7  $high both -0.085
-gate_contact 9  $high both  0.085
-gate_contact 13 $high both  0.085
-gate_contact 15 $low  both -0.085
-
-# ----------------------------------------------------------------------------
-# Wiring
-# ----------------------------------------------------------------------------
-
-# X, bn, xn, ab and an straps
-foreach index {0 4 8 12 16} {
-    strap $index
-}
-
-# Vias on a pad beside a strap sit 0.04 um further out, clear of the strap.
-
-# xn: pass node to the output inverter
-set x [expr {[px 1] + 0.04}]
-via $x $low
-m1v $x 1.02 $low
-via [cx 8] $low
-m2h $low $x [cx 8]
-
-# B: inverter and pass gates
-set x3 [expr {[px 3] - 0.04}]
-set x9 [expr {[px 9] + 0.04}]
-via $x3 $high
-via $x9 $high
-m1v $x9 $high 2.40
-m2h $high $x3 $x9
-
-# bn: inverter to pass gates
-m1h $high [cx 4] [px 7]
-
-# an: inverter to buffer, pass gates
-m1h $high [px 13] [cx 16]
-via [cx 6] $nlev
-m1v [cx 6] 0.46 0.99
-via [cx 16] $nlev
-m2h $nlev [cx 6] [cx 16]
-via [cx 10] $plev2
-via [cx 16] $plev2
-m2h $plev2 [cx 10] [cx 16]
-
-# ab: buffer to pass gates
-via [cx 6] $plev1
-via [cx 12] $plev1
-m2h $plev1 [cx 6] [cx 12]
+# exclusive OR: the pass pair chooses A or its complement by B
+pass_pair_cell arc_xor2_1 xn B an ab A an 1
 
 # ----------------------------------------------------------------------------
 # Pins
 # ----------------------------------------------------------------------------
 
-pin A 3.75 [expr {$low - 0.11}] [expr {[px 15] + 0.08}] [expr {$low + 0.11}]
-pin B 0.55 [expr {$high - 0.12}] [expr {[px 3] + 0.08}] [expr {$high + 0.12}]
+pin A 3.75 [expr {$low_track - 0.11}] [expr {[px 15] + 0.08}] [expr {$low_track + 0.11}]
+pin B 0.55 [expr {$high_track - 0.12}] [expr {[px 3] + 0.08}] [expr {$high_track + 0.12}]
 pin X [expr {[cx 0] - 0.08}] 0.60 [expr {[cx 0] + 0.08}] 3.20 output
 
 exit [end_cell arc_xor2_1]

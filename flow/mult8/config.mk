@@ -73,7 +73,5 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # ----------------------------------------------------------------------------
 
 export OR_SEED    = 7
-MULT8_USE_FILL   ?= 1
-export USE_FILL  = $(MULT8_USE_FILL)
 # decap cells break M1.b in the kit deck, so plain fill only
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
