@@ -97,6 +97,8 @@ Metal2 tracks. A contact column with a contact on one side only carries
 its Metal1 across the row to any track, and two gate contacts rise in
 Metal1 to theirs, so no Metal2 wire crosses another.
 
-Every cell keeps its signal pins on Metal1, where a Metal2 track can reach
-them from above. The Metal2 inside arc_xnx2_1 and arc_cmp42_1 is an
-obstruction in their LEF, so the router reaches those pins between it.
+Every cell keeps its signal pins on Metal1. The LEF views are written by
+``lef write -pinonly``, so every inner shape stands in them as drawn. The
+router cannot yet reach four pins, arc_xor2_1 B, arc_mx2i_1 S, arc_xnx2_1 A
+and arc_cmp42_1 X1, because a Metal2 wire of the cell runs over each; the
+block's notes and the pending list record it.

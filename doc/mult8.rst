@@ -167,3 +167,144 @@ section 2, that every central cell is used (DR3), that unknown designs
 and options are refused, and that a model of ``arc_mx2i_1`` with its data
 inputs swapped makes the testbench fail. It fails when the model folder,
 a model or the kit's files are missing.
+
+4. Place and route
+==================
+
+4.1 Flow
+--------
+
+``flow/mult8/run.sh`` places and routes the block with
+OpenROAD-flow-scripts on the ihp-sg13g2 platform, fills it and checks it.
+It runs the stages named on its command line, or all of them in the order
+of the following table, and prints the time of each.
+
+======= =============================================== ==========================================
+Stage   Work                                            Output in ``build/mult8``
+======= =============================================== ==========================================
+netlist ``tclsh tcl/mult.tcl -design hybrid``           ``mult8.v``
+flow    ORFS with ``flow/mult8/config.mk`` on ``nproc`` ``orfs/results/ihp-sg13g2/mult8/base/``,
+        cores                                           ``6_final.odb`` and ``6_final.gds``
+fill    ``flow/mult8/fill.py`` in KLayout               ``mult8.gds``, ``density.txt``
+timing  one OpenSTA session a corner                    ``slack.txt``, ``timing_CORNER.log``
+drc     the kit's ``run_drc.py``, all rules and density ``drc/``
+======= =============================================== ==========================================
+
+The settings of ``flow/mult8/config.mk`` are listed in the following
+table.
+
+=============== ==========================================================
+Setting         Value
+=============== ==========================================================
+netlist         the generator's, which Yosys only flattens
+project views   ``views/lef/arc_*.lef``, ``build/gds/arc_*.gds`` and the
+                Liberty of ``views/lib`` at the slow, typical and fast
+                corners
+core            72 % utilisation, square, 3.78 um margin (one row)
+supply          Metal1 rails, and TopMetal1 and TopMetal2 stripes 2.2 um
+                wide at a 50.4 um pitch, which are the supply pins
+tracks          0.48 um by 0.42 um on Metal1 to Metal5, the cells' grid
+repair          slow and fast corners, hold margin 0.05 ns, clock-tree
+                clusters of 8 at most
+tree            dont_touch on every tree instance and every net between
+                two tree instances
+routing         ``OR_SEED`` 7
+fill            ``sg13g2_fill_1`` to ``sg13g2_fill_8``, the flow's metal
+                fill, then the kit's fillers
+=============== ==========================================================
+
+The supply grid has no ring, so the core margin stays at one row.
+``flow/mult8/dont_touch.tcl`` holds the tree as soon as the netlist is
+read, and it ties the tree's supply pins first, because ``global_connect``
+skips dont_touch instances. The port budgets of
+``flow/mult8/constraint.sdc`` count from the registers' mean clock arrival,
+so ``flow/mult8/post_cts.tcl`` reads the SDC again after clock tree
+synthesis, and timing is repaired only then.
+
+``fill.py`` copies the block's pins from the pin datatype to drawn metal,
+which the deck asks for under every pin. It then runs the kit's fillers for
+Activ and GatPoly, for Metal1 to Metal5 and for the top metals on the top
+cell, inside a temporary EdgeSeal frame 1 um within the die, keeps the
+kit's top-metal fill 3.05 um from the flow's, flattens the fill into the
+top cell and writes the density of each layer over the die.
+
+4.2 Results
+-----------
+
+The generated netlist stops at global routing, where a pin cannot be
+reached (DRT-0073). ``magic/build.tcl`` now writes the LEF views with
+``lef write -pinonly``, which lists every shape as it is drawn, and with
+them ``flow/mult8/run.sh netlist flow`` (2026-12-22, 28 s) stopped on
+``arc_xor2_1`` B, ``arc_mx2i_1`` S, ``arc_xnx2_1`` A and ``arc_cmp42_1``
+X1. Each of these Metal1 pins lies under a Metal2 wire of its own cell, so
+no Via1 fits on it. With the views written by ``-hide``, which cover each
+cell with one Metal2 obstruction, the pins that failed were
+``arc_xor2_1`` A, ``arc_xnx2_1`` A, ``arc_mx2i_1`` A0 and ``arc_cmp42_1``
+X1. The layouts must leave a Via1 site on every pin before the block
+routes.
+
+The figures below therefore come from a stand-in of stage 1, in which
+every ``arc_cmp42_1`` is built from four ``arc_xor2_1`` and two
+``arc_mx2i_1`` and every ``arc_xnx2_1`` is replaced by ``arc_xor2_1``.
+Icarus checked its 65536 products with 0 wrong. It was routed with LEF
+views written by Magic without ``-hide`` and with the Liberty of commit
+64a9569, given to ``flow/mult8/run.sh`` in ``MULT8_VERILOG``,
+``MULT8_LEF_DIR`` and ``MULT8_LIB_DIR``. The run on 8 cores took 100 s for
+the flow, 4 s for the fill, 1 s for timing and about 25 s for the DRC.
+
+The size of the routed stand-in is given in the following table.
+
+==================== ====================================================
+Figure               Value
+==================== ====================================================
+die                  94.955 um x 94.955 um, 9016 um2
+core                 86.88 um x 86.94 um, 7553 um2
+cells                342, of which 54 are port buffers and clock tree
+cell area            5944 um2, 79 % of the core
+fill cells           288
+tree                 240 instances, untouched
+==================== ====================================================
+
+The worst slack at each corner, with the project's Liberty beside the
+kit's and the flow's parasitics, is given in the following table.
+
+=============== ========== =========
+Corner          Setup (ns) Hold (ns)
+=============== ========== =========
+slow_1p08V_125C 3.044      0.126
+typ_1p20V_25C   5.650      0.101
+fast_1p32V_m40C 7.157      0.083
+=============== ========== =========
+
+The density of each layer over the die after fill, as ``fill.py`` and the
+kit's density deck both give it, is listed in the following table.
+
+========= ======= ====== ======= =========
+Layer     Drawn % Fill % Total % Rule %
+========= ======= ====== ======= =========
+Activ     29.47   0.00   29.47   35 to 55
+GatPoly   15.43   0.00   15.43   15 or more
+Metal1    27.28   0.00   27.28   35 to 60
+Metal2    9.83    1.96   11.80   35 to 60
+Metal3    8.62    3.04   11.66   35 to 60
+Metal4    3.30    12.99  16.28   35 to 60
+Metal5    0.54    33.13  33.67   35 to 60
+TopMetal1 6.43    23.29  29.72   25 to 70
+TopMetal2 6.36    23.29  29.65   25 to 70
+========= ======= ====== ======= =========
+
+The kit's DRC of ``build/mult8/mult8.gds`` fails the global density rules
+AFil.g and M1.j to M5.j. Its only other markers are 6 of V1.a and 3 of
+M2.c1, where the router put a via beside a cell's own Via1, which the
+stand-in LEF views do not show.
+
+4.3 Density
+-----------
+
+The kit's fillers cannot raise this block to the global rules. In the core
+the rows leave no room for a 3.4 um Activ square, the routing leaves little
+for metal fill, and the core holds 35 % Activ at 73 % utilisation. A wider
+margin does not help either. With a 30 um margin on a 155.7 um die the
+fill covered 34 % Activ and 30 % to 35 % of Metal1 to Metal5 across the
+margin, no more than the 35 % that AFil.g and Mn.j ask for, and the die
+reached 34.1 % Activ and 23 % to 34 % on Metal1 to Metal5.

@@ -19,5 +19,5 @@ select top cell
 gds write [file join $root build gds $cell.gds]
 
 # lef
-lef write [file join $root build lef $cell.lef] -hide
+lef write [file join $root build lef $cell.lef] -pinonly
 quit -noprompt

@@ -23,14 +23,14 @@ export MULT8_SDC     = $(SDC_FILE)
 # Project cells
 # ----------------------------------------------------------------------------
 
+# views/ unless a bring-up names stand-ins (flow/mult8/run.sh)
 MULT8_LEF_DIR ?= $(PROJECT)/views/lef
+MULT8_LIB_DIR ?= $(PROJECT)/views/lib
 CELL_LEFS     := $(sort $(wildcard $(MULT8_LEF_DIR)/arc_*.lef))
 CELLS         := $(basename $(notdir $(CELL_LEFS)))
 
 export ADDITIONAL_LEFS      = $(CELL_LEFS)
 export ADDITIONAL_GDS       = $(CELLS:%=$(PROJECT)/build/gds/%.gds)
-MULT8_LIB_DIR ?= $(PROJECT)/views/lib
-
 export ADDITIONAL_TYP_LIBS  = $(MULT8_LIB_DIR)/arithcells_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(MULT8_LIB_DIR)/arithcells_slow_1p08V_125C.lib
 export ADDITIONAL_FAST_LIBS = $(MULT8_LIB_DIR)/arithcells_fast_1p32V_m40C.lib
@@ -73,5 +73,9 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # ----------------------------------------------------------------------------
 
 export OR_SEED    = 7
+
+# the flow's metal fill first, the kit's fillers on the GDS after (fill.py)
+export USE_FILL   = 1
+
 # decap cells break M1.b in the kit deck, so plain fill only
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1

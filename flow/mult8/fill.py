@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# fill.py   kit fill and density report of the routed mult8 GDS
+# fill.py   kit fill and density report of the mult8 GDS
 # ----------------------------------------------------------------------------
 
 import json
@@ -16,9 +16,12 @@ fillers = ["ActGatP", "Metal", "TopMetal"]
 # fill stays this far inside the die, so a neighbour's fill keeps its spacing
 inset_um = 1.0
 
+# TM1Fil.b and TM2Fil.b, as the kit's filler spaces its own top-metal fill
+top_fill_space_um = 3.05
+
 edge_seal = (39, 0)
-pins = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5",
-        126: "TopMetal1", 134: "TopMetal2"}
+# Metal1 to Metal5, TopMetal1, TopMetal2
+pin_layers = [8, 10, 30, 50, 67, 126, 134]
 
 # layer: drawn, fill, cut out, global limits in the kit's rule values
 density_layers = [
@@ -82,7 +85,7 @@ for pair in [(189, 0), (39, 4)]:
 # The flow streams the block's pins on the pin datatype alone, and the deck
 # wants drawn metal under every pin, so each pin is copied to drawing.
 copied = 0
-for layer in pins:
+for layer in pin_layers:
     source = layout.find_layer(layer, 2)
     if source is None:
         continue
@@ -102,6 +105,17 @@ inner = die.enlarged(-int(round(inset_um / dbu)), -int(round(inset_um / dbu)))
 frame = pya.Region(die.enlarged(int(round(2 / dbu)), int(round(2 / dbu)))) - pya.Region(inner)
 frame_shapes = [top.shapes(frame_layer).insert(polygon) for polygon in frame.each()]
 
+# The kit's top-metal filler keeps no spacing to fill that is already there,
+# so the flow's top-metal fill gets a keep-out (nofill) while it runs.
+keep_out = []
+for layer in [126, 134]:
+    index = layout.find_layer(layer, 22)
+    if index is None:
+        continue
+    grown = pya.Region(top.begin_shapes_rec(index)).sized(int(round(top_fill_space_um / dbu)))
+    target = layout.layer(layer, 23)
+    keep_out += [(target, top.shapes(target).insert(polygon)) for polygon in grown.merged().each()]
+
 before = {cell.cell_index() for cell in layout.each_cell()}
 for name in fillers:
     print(f"fill: {name}")
@@ -109,6 +123,8 @@ for name in fillers:
 
 for shape in frame_shapes:
     top.shapes(frame_layer).erase(shape)
+for target, shape in keep_out:
+    top.shapes(target).erase(shape)
 
 # fill pattern cells are flattened into the top cell
 patterns = {cell.cell_index() for cell in layout.each_cell()} - before

@@ -18,6 +18,9 @@ flow_home="${FLOW_HOME:-/opt/orfs/flow}"
 # Yosys's abc hangs with a long TMPDIR
 export TMPDIR=/tmp
 
+# Stand-in views for a bring-up, read by config.mk when set: MULT8_VERILOG
+# (netlist), MULT8_LEF_DIR and MULT8_LIB_DIR (project LEF and Liberty).
+
 # ----------------------------------------------------------------------------
 # Stages
 # ----------------------------------------------------------------------------
@@ -74,12 +77,15 @@ EOF
 drc() {
     rm -rf "$build/drc"
     mkdir -p "$build/drc"
+    local status=0
     "${PYTHON_EXE:-python3}" "$kit/tech/drc/run_drc.py" \
         --path="$build/mult8.gds" \
         --topcell=mult8 \
         --run_dir="$build/drc" \
-        --mp="$cores" >"$build/drc/run.log" 2>&1
-    tail -n 20 "$build/drc/run.log"
+        --mp="$cores" >"$build/drc/run.log" 2>&1 || status=$?
+    grep -E "Density %|Number of DRC errors|Violated rules" "$build/drc/run.log" \
+        | sed -E 's/^.*\) : //; s/^.*\| +(ERROR|INFO) +\| //'
+    return "$status"
 }
 
 # ----------------------------------------------------------------------------
