@@ -62,3 +62,17 @@ proc snapshot {folder} {
 proc line_count {text} {
     return [llength [split [string trimright $text \n] \n]]
 }
+
+# whole files as text
+proc read_text {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc write_text {path text} {
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}

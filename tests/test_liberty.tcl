@@ -11,19 +11,6 @@ set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
               arithcells-liberty-[pid]]
 file mkdir $work
 
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-proc write_text {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
 proc same_numbers {left right} {
     if {[llength $left] != [llength $right]} {
         return 0

@@ -21,13 +21,6 @@ set work [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
               arithcells-mult8-[pid]-[clock clicks]]
 file mkdir $work
 
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
 # instance names by cell, from the generated Verilog
 proc instances {text} {
     set result {}

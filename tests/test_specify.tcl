@@ -8,19 +8,6 @@ package require arithcells::liberty
 source [file join $root tests cases specify library.tcl]
 set tclsh [info nameofexecutable]
 
-proc read_text {path} {
-    set fd [open $path]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-proc write_text {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
-
 # the case library where make lib will put the tt file
 set copy      [project_copy]
 set generator [file join $copy tcl verilog.tcl]
