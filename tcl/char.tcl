@@ -187,15 +187,19 @@ proc arithcells::char::instance {cell} {
     return "xdut [string tolower [ports $cell]] $cell"
 }
 
+# title, corner, netlist, instance and supplies of a deck
+proc arithcells::char::deck_start {corner cell title} {
+    return [list "* $cell $title at $corner" \
+                [arithcells::spice::header $corner] \
+                ".include [netlist $cell]" \
+                [instance $cell] \
+                "vvdd vdd 0 {vdd}" "vvss vss 0 0"]
+}
+
 # One transient sweep: PIN pulses up at t1 and down at t2 while the other
 # inputs hold STATE; the points are stepped with alterparam in one process.
 proc arithcells::char::sweep_deck {corner cell pin state points} {
-    set vdd [dict get [arithcells::spice::corner $corner] vdd]
-    set lines [list "* $cell $pin [condition $state] at $corner" \
-                   [arithcells::spice::header $corner] \
-                   ".include [netlist $cell]" \
-                   [instance $cell] \
-                   "vvdd vdd 0 {vdd}" "vvss vss 0 0"]
+    set lines [deck_start $corner $cell "$pin [condition $state]"]
     set first [lindex $points 0 2]
     lappend lines ".param ramp=[dict get $first ramp]n t1=[dict get $first t1]n t2=[dict get $first t2]n cl=[dict get $first load]p"
     set node [string tolower $pin]
@@ -241,11 +245,7 @@ proc arithcells::char::point_lines {plan label probes} {
 proc arithcells::char::scan_deck {corner cell pin runs} {
     set inputs [arithcells::cell $cell inputs]
     set others [lsearch -all -inline -not -exact $inputs $pin]
-    set lines [list "* $cell $pin scan at $corner" \
-                   [arithcells::spice::header $corner] \
-                   ".include [netlist $cell]" \
-                   [instance $cell] \
-                   "vvdd vdd 0 {vdd}" "vvss vss 0 0"]
+    set lines [deck_start $corner $cell "$pin scan"]
     set first [lindex $runs 0 2]
     set params [list ramp=[dict get $first ramp]n t1=[dict get $first t1]n \
                     t2=[dict get $first t2]n cl=[dict get $first load]p]
@@ -273,11 +273,7 @@ proc arithcells::char::scan_deck {corner cell pin runs} {
 
 proc arithcells::char::leakage_deck {corner cell} {
     set inputs [arithcells::cell $cell inputs]
-    set lines [list "* $cell leakage at $corner" \
-                   [arithcells::spice::header $corner] \
-                   ".include [netlist $cell]" \
-                   [instance $cell] \
-                   "vvdd vdd 0 {vdd}" "vvss vss 0 0"]
+    set lines [deck_start $corner $cell leakage]
     set params {}
     foreach pin $inputs {
         set node [string tolower $pin]

@@ -125,6 +125,14 @@ proc arithcells::liberty::group_label {cell kind group} {
 # Text output
 # ----------------------------------------------------------------------------
 
+# a group's when, checked against the inputs; empty where it has none
+proc arithcells::liberty::group_when {group inputs label} {
+    if {![dict exists $group when] || [dict get $group when] eq ""} {
+        return ""
+    }
+    return [expression [dict get $group when] $inputs "$label when"]
+}
+
 # a group's pin and related pin must both be pins of the cell
 proc arithcells::liberty::both_pins {label name pins pin related} {
     foreach one [list $pin $related] {
@@ -406,10 +414,7 @@ proc arithcells::liberty::cell_lines {cell context} {
         if {$sense ni $senses} {
             error "$label: unknown sense '$sense'"
         }
-        set when ""
-        if {[dict exists $group when] && [dict get $group when] ne ""} {
-            set when [expression [dict get $group when] $inputs "$label when"]
-        }
+        set when [group_when $group $inputs $label]
         set key [list $pin $related $sense $when]
         if {$key in $seen} {
             error "$label: $sense group with when \"$when\" given twice"
@@ -451,10 +456,7 @@ proc arithcells::liberty::cell_lines {cell context} {
         if {$pin in $inputs && $pin ne $related} {
             error "$label: power under input $pin must be related to $pin"
         }
-        set when ""
-        if {[dict exists $group when] && [dict get $group when] ne ""} {
-            set when [expression [dict get $group when] $inputs "$label when"]
-        }
+        set when [group_when $group $inputs $label]
         set key [list $pin $related $when]
         if {$key in $seen} {
             error "$label: group with when \"$when\" given twice"
