@@ -370,6 +370,13 @@ proc pin {name x1 y1 x2 y2 {class input}} {
     pin_um $name metal1 $x1 $y1 $x2 $y2 signal $class
 }
 
+# More of a pin, over metal already drawn. A pin whose Metal1 lies under
+# the cell's own Metal2 has no room for a router's Via1, so the Metal2 of
+# its net is labelled as well.
+proc pin_also {name layer x1 y1 x2 y2 {class input}} {
+    pin_um $name $layer $x1 $y1 $x2 $y2 signal $class
+}
+
 # ----------------------------------------------------------------------------
 # Cell frame
 # ----------------------------------------------------------------------------

@@ -73,6 +73,11 @@ proc pass_pair_cell {name node select low high first second buffered} {
     m1v $x9 $high_track 2.40
     m2h $high_track $x3 $x9
 
+    # select wire, for the pin
+    set e [expr {$::rule(via) / 2.0 + $::rule(via_cap)}]
+    set ::select_wire [list [expr {$x3 - $e}] [expr {$high_track - 0.10}] \
+                           [expr {$x9 + $e}] [expr {$high_track + 0.10}]]
+
     # select complement to the pass gates
     m1h $high_track [cx 4] [px 7]
 

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797959327
+timestamp 1797972542
 << nwell >>
 rect -48 350 4656 834
 << nmos >>
@@ -1181,9 +1181,11 @@ rect 1966 550 1998 560
 rect 1796 518 1966 550
 rect 874 436 1010 468
 rect 842 426 874 436
-rect 876 304 942 316
-rect 876 272 910 304
-rect 876 260 942 272
+rect 876 308 942 316
+rect 876 268 889 308
+rect 929 304 942 308
+rect 929 268 942 272
+rect 876 260 942 268
 rect 978 235 1010 436
 rect 1123 472 1165 481
 rect 1123 432 1124 472
@@ -1369,9 +1371,11 @@ rect 3575 587 3617 596
 rect 2940 508 2972 518
 rect 2618 436 2754 468
 rect 2586 426 2618 436
-rect 2620 304 2686 316
-rect 2620 272 2654 304
-rect 2620 260 2686 272
+rect 2620 308 2686 316
+rect 2620 268 2633 308
+rect 2673 304 2686 308
+rect 2673 268 2686 272
+rect 2620 260 2686 268
 rect 2722 235 2754 436
 rect 2867 472 2909 481
 rect 2867 432 2868 472
@@ -1651,6 +1655,10 @@ rect 2034 614 2066 636
 rect 2066 614 2070 636
 rect 2030 596 2070 614
 rect 1362 514 1402 554
+rect 889 304 929 308
+rect 889 272 910 304
+rect 910 272 929 304
+rect 889 268 929 272
 rect 1124 432 1164 472
 rect 1048 304 1088 308
 rect 1048 272 1060 304
@@ -1717,6 +1725,10 @@ rect 3576 614 3580 636
 rect 3580 614 3612 636
 rect 3612 614 3616 636
 rect 3576 596 3616 614
+rect 2633 304 2673 308
+rect 2633 272 2654 304
+rect 2654 272 2673 304
+rect 2633 268 2673 272
 rect 2868 432 2908 472
 rect 2792 304 2832 308
 rect 2792 272 2804 304
@@ -1839,13 +1851,21 @@ rect 119 268 128 308
 rect 168 268 177 308
 rect 277 268 286 308
 rect 326 268 654 308
-rect 694 268 1048 308
+rect 694 268 780 308
+rect 820 268 829 308
+rect 871 268 889 308
+rect 929 268 938 308
+rect 991 268 1000 308
+rect 1040 268 1048 308
 rect 1088 268 1286 308
 rect 1326 268 1335 308
 rect 1529 268 1868 308
 rect 1908 268 2106 308
 rect 2146 268 2155 308
 rect 128 226 168 268
+rect 128 186 552 226
+rect 592 186 601 226
+rect 871 186 923 268
 rect 2197 226 2237 432
 rect 2363 350 2372 390
 rect 2412 350 2944 390
@@ -1858,7 +1878,12 @@ rect 4480 350 4489 390
 rect 3182 308 3222 350
 rect 3937 308 3977 350
 rect 2287 268 2296 308
-rect 2336 268 2792 308
+rect 2336 268 2524 308
+rect 2564 268 2573 308
+rect 2615 268 2633 308
+rect 2673 268 2682 308
+rect 2735 268 2744 308
+rect 2784 268 2792 308
 rect 2832 268 3030 308
 rect 3070 268 3079 308
 rect 3173 268 3182 308
@@ -1867,14 +1892,13 @@ rect 3725 268 3734 308
 rect 3774 268 3783 308
 rect 3937 268 3952 308
 rect 3992 268 4001 308
-rect 128 186 552 226
-rect 592 186 601 226
 rect 965 186 974 226
 rect 1014 186 1464 226
 rect 1504 186 1513 226
 rect 1681 186 1690 226
 rect 1730 186 2180 226
 rect 2220 186 2237 226
+rect 2615 186 2667 268
 rect 2709 186 2718 226
 rect 2758 186 3460 226
 rect 3500 186 3509 226
@@ -1899,6 +1923,26 @@ rect 2293 62 2333 104
 rect 3106 62 3146 104
 rect 3208 95 3248 104
 rect 2293 22 3146 62
+<< via2 >>
+rect 780 268 820 308
+rect 1000 268 1040 308
+rect 2524 268 2564 308
+rect 2744 268 2784 308
+<< metal3 >>
+rect 771 268 780 308
+rect 820 268 829 308
+rect 991 268 1000 308
+rect 1040 268 1049 308
+rect 2515 268 2524 308
+rect 2564 268 2573 308
+rect 2735 268 2744 308
+rect 2784 268 2793 308
+rect 780 62 820 268
+rect 1000 62 1040 268
+rect 780 22 1040 62
+rect 2524 62 2564 268
+rect 2744 62 2784 268
+rect 2524 22 2784 62
 << labels >>
 rlabel metal1 0 712 4608 800 0 VDD
 port 1 nsew power bidirectional
@@ -1906,13 +1950,23 @@ rlabel metal1 0 -44 4608 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal1 209 341 210 427 0 X1
 port 3 nsew signal input
-rlabel metal1 876 260 942 316 0 X2
+rlabel metal2 201 350 1487 390 0 X1
+port 3 nsew signal input
+rlabel metal1 876 260 889 316 0 X2
+port 4 nsew signal input
+rlabel metal2 871 186 923 308 0 X2
 port 4 nsew signal input
 rlabel metal1 2368 340 2372 354 0 X3
 port 5 nsew signal input
-rlabel metal1 2620 260 2686 316 0 X4
+rlabel metal2 2363 350 3222 390 0 X3
+port 5 nsew signal input
+rlabel metal1 2620 260 2633 316 0 X4
+port 6 nsew signal input
+rlabel metal2 2615 186 2667 308 0 X4
 port 6 nsew signal input
 rlabel metal1 3648 340 3652 354 0 CI
+port 7 nsew signal input
+rlabel metal2 3643 350 3977 390 0 CI
 port 7 nsew signal input
 rlabel metal1 56 110 88 642 0 CO
 port 8 nsew signal output

@@ -135,6 +135,43 @@ proc m2path {args} {
     }
 }
 
+# Metal3 path through x y corners, as m2path
+proc m3path {args} {
+    global rule
+    set h [expr {$rule(m2_width) / 2.0}]
+    foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
+        if {$xb eq ""} break
+        paint_um metal3 [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
+    }
+}
+
+# Via2 centred at x, y, both landings capped left and right
+proc via2 {x y} {
+    global rule
+    set v   [expr {$rule(via) / 2.0}]
+    set far [expr {$v + $rule(via_cap)}]
+    paint_um metal2 [expr {$x - $far}] [expr {$y - $v}] [expr {$x + $far}] [expr {$y + $v}]
+    paint_um metal3 [expr {$x - $far}] [expr {$y - $v}] [expr {$x + $far}] [expr {$y + $v}]
+    paint_um via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+}
+
+# A Metal2 wire on t3 from x FROM to x TO that passes over an input
+# inverter leaves Metal2 there for Metal3 on t0, so that the input can take
+# a Via1 at x XV and Metal2 of its own from t2 to t3.
+proc t3_hop {from to xv} {
+    global t0 t2 t3
+    set in  [expr {$xv - 0.545}]
+    set out [expr {$xv + 0.555}]
+    m2path $from $t3 $in $t3
+    m2path $out $t3 $to $t3
+    via2 $in $t3
+    via2 $out $t3
+    m3path $in $t3 $in $t0 $out $t0 $out $t3
+    via $xv $t3 h h
+    m2 [expr {$xv - 0.19}] [expr {$t2 - 0.10}] [expr {$xv + 0.07}] [expr {$t3 + 0.10}]
+}
+
 # Lone n contact in column INDEX, whose diffusion runs along the row from
 # column LEFT across the break between. place_columns finds no device beside
 # it, so the column is listed as {c - -} and drawn here.
@@ -278,7 +315,9 @@ via [cx 5] $t3
 n_stub 12 $t3
 pad_via 20 $t3 -0.04 up
 set pad26 [pad_via 26 $t3 -0.04]
-m2path [cx 5] $t3 $pad26 $t3
+
+set x2_via [expr {([cx 16] + [px 17]) / 2.0}]
+t3_hop [cx 5] $pad26 $x2_via
 
 # xa: module 1a strap to the CO gate and the module 1c gates
 set pad9 [pad_via 9 $t5 -0.04]
@@ -317,7 +356,8 @@ via [cx 45] $t6
 via [cx 45] $t3
 pad_via 55 $t3 -0.04 up
 set pad61 [pad_via 61 $t3 -0.04]
-m2path [cx 45] $t3 $pad61 $t3
+set x4_via [expr {([cx 51] + [px 52]) / 2.0}]
+t3_hop [cx 45] $pad61 $x4_via
 
 # xd and xdn: module 1c over module 1b on t8 and t7, then down to t6 and
 # t5 once the module 1b strap of xbn is passed
@@ -411,10 +451,15 @@ m2path [cx 80] $t4 $pad88 $t4
 # ----------------------------------------------------------------------------
 
 pin X1 [expr {$pad4 - 0.105}]   [expr {$t4 - 0.145}] [expr {[px 4] + 0.08}]  [expr {$t4 + 0.285}]
+pin_also X1 metal2 [expr {$pad4 - 0.145}] [expr {$t4 - 0.10}] [expr {$pad28 + 0.145}] [expr {$t4 + 0.10}]
 pin X2 [expr {[cx 16] - 0.08}]  [expr {$t3 - 0.14}]  [expr {[px 17] + 0.08}] [expr {$t3 + 0.14}]
+pin_also X2 metal2 [expr {$x2_via - 0.19}] [expr {$t2 - 0.10}] [expr {$x2_via + 0.07}] [expr {$t3 + 0.10}]
 pin X3 [expr {[px 46] - 0.08}]  [expr {$t4 - 0.15}]  [expr {[cx 47] + 0.08}] [expr {$t4 + 0.15}]
+pin_also X3 metal2 [expr {$pad46 - 0.145}] [expr {$t4 - 0.10}] [expr {$pad63 + 0.145}] [expr {$t4 + 0.10}]
 pin X4 [expr {[cx 51] - 0.08}]  [expr {$t3 - 0.14}]  [expr {[px 52] + 0.08}] [expr {$t3 + 0.14}]
+pin_also X4 metal2 [expr {$x4_via - 0.19}] [expr {$t2 - 0.10}] [expr {$x4_via + 0.07}] [expr {$t3 + 0.10}]
 pin CI [expr {[px 72] - 0.08}]  [expr {$t4 - 0.15}]  [cx 73]                 [expr {$t4 + 0.23}]
+pin_also CI metal2 [expr {$pad72 - 0.145}] [expr {$t4 - 0.10}] [expr {$drop_ci + 0.10}] [expr {$t4 + 0.10}]
 out_pin CO 0
 out_pin C  76
 out_pin S  89

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797956680
+timestamp 1797971400
 << nwell >>
 rect -48 350 1008 834
 << nmos >>
@@ -466,6 +466,8 @@ port 3 nsew signal input
 rlabel metal1 750 368 850 416 0 A1
 port 4 nsew signal input
 rlabel metal1 110 368 166 416 0 S
+port 5 nsew signal input
+rlabel metal2 157 372 585 412 0 S
 port 5 nsew signal input
 rlabel metal1 42 120 74 640 0 X
 port 6 nsew signal output

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797955724
+timestamp 1797971862
 << nwell >>
 rect -48 350 1488 834
 << nmos >>
@@ -404,7 +404,14 @@ rect 379 387 421 396
 rect 534 436 566 555
 rect 772 529 804 614
 rect 922 646 954 656
-rect 922 578 954 614
+rect 922 613 954 614
+rect 1024 646 1056 712
+rect 917 604 959 613
+rect 917 564 918 604
+rect 958 564 959 604
+rect 917 555 922 564
+rect 954 555 959 564
+rect 1024 578 1056 614
 rect 602 516 634 526
 rect 767 520 809 529
 rect 767 516 768 520
@@ -453,8 +460,6 @@ rect 268 110 300 120
 rect 648 80 690 126
 rect 772 162 804 471
 rect 922 445 954 546
-rect 1024 646 1056 712
-rect 1024 578 1056 614
 rect 1024 536 1056 546
 rect 1140 646 1172 656
 rect 1140 578 1172 614
@@ -471,7 +476,8 @@ rect 841 306 886 312
 rect 841 260 883 306
 rect 772 120 804 130
 rect 922 154 954 387
-rect 990 348 1056 362
+rect 1011 362 1069 480
+rect 990 348 1069 362
 rect 1140 361 1172 546
 rect 1242 646 1274 712
 rect 1242 578 1274 614
@@ -485,8 +491,8 @@ rect 1304 432 1308 436
 rect 1304 396 1308 400
 rect 1263 390 1308 396
 rect 1263 387 1305 390
-rect 1022 316 1056 348
-rect 990 302 1056 316
+rect 1022 316 1069 348
+rect 990 302 1069 316
 rect 1135 352 1177 361
 rect 1135 312 1136 352
 rect 1176 312 1177 352
@@ -544,6 +550,10 @@ rect 136 272 164 304
 rect 164 272 176 304
 rect 136 268 176 272
 rect 380 396 420 436
+rect 918 578 958 604
+rect 918 564 922 578
+rect 922 564 954 578
+rect 954 564 958 578
 rect 768 480 808 520
 rect 454 264 494 268
 rect 454 232 466 264
@@ -582,16 +592,22 @@ rect 1344 126 1376 154
 rect 1376 126 1380 154
 << metal2 >>
 rect 60 604 100 613
+rect 1264 604 1304 613
 rect 51 564 530 604
 rect 570 564 579 604
+rect 909 564 918 604
+rect 958 564 1313 604
 rect 60 308 100 564
 rect 179 480 768 520
 rect 808 480 817 520
 rect 188 412 228 480
+rect 1264 436 1304 564
 rect 371 396 380 436
 rect 420 396 918 436
-rect 958 396 1264 436
+rect 958 396 967 436
+rect 1255 396 1264 436
 rect 1304 396 1313 436
+rect 1264 387 1304 396
 rect 188 363 228 372
 rect 597 312 606 352
 rect 646 312 842 352
@@ -614,7 +630,9 @@ rlabel metal1 0 -44 1440 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal1 1208 224 1212 232 0 A
 port 3 nsew signal input
-rlabel metal1 990 302 1056 362 0 B
+rlabel metal2 445 228 1261 268 0 A
+port 3 nsew signal input
+rlabel metal1 1011 302 1069 480 0 B
 port 4 nsew signal input
 rlabel metal1 268 120 300 640 0 X
 port 5 nsew signal output

@@ -51,6 +51,7 @@ set y_an  1.66
 set y_bn  2.08
 set y_xni 2.50
 set y_xi  2.92
+set y_bn2 2.92
 
 # ----------------------------------------------------------------------------
 # Gate contacts
@@ -117,14 +118,18 @@ foreach {index offset} {10 0.04 17 -0.04} {
 via [cx 22] $y_an
 m2h $y_an $x(10) [cx 22]
 
-# bn: B inverter to pass devices and buffer
+# bn: B inverter to pass devices and buffer. The buffer's branch climbs
+# to y_bn2 before it crosses column 20, where B takes a router's Via1.
 m1v [cx 6] 0.60 [expr {$y_bn + 0.145}]
 via [cx 6] $y_bn
 via [cx 18] $y_bn
+m2h $y_bn [cx 6] [cx 18]
+via [cx 18] $y_bn2
 set x25 [expr {[px 25] - 0.04}]
 via $x25 $y_bn
 landing $x25 [expr {$y_bn - 0.145}] 2.40
-m2h $y_bn [cx 6] $x25
+m2v $x25 $y_bn $y_bn2
+m2h $y_bn2 [cx 18] $x25
 
 # bb: buffer to pass devices
 via [cx 12] $y_bb
@@ -137,7 +142,9 @@ m2h $y_bb [cx 12] [cx 26]
 # ----------------------------------------------------------------------------
 
 pin A [expr {[px 23] - 0.08}] [expr {$y_a - 0.12}] [expr {[cx 24] + 0.08}] [expr {$y_a + 0.12}]
-pin B [expr {[px 19] - 0.08}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.08}] [expr {$y_an + 0.15}]
+pin_also A metal2 [expr {$x(8) - 0.145}] [expr {$y_a - 0.10}] [expr {$x(23) + 0.145}] [expr {$y_a + 0.10}]
+m1  [expr {[px 19] - 0.08}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.08}] [expr {$y_an + 0.15}]
+pin B [expr {[cx 20] - 0.145}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.145}] 2.40
 pin X  [expr {[cx 4] - 0.08}] 0.60 [expr {[cx 4] + 0.08}] 3.20 output
 pin XN [expr {[cx 0] - 0.08}] 0.60 [expr {[cx 0] + 0.08}] 3.20 output
 

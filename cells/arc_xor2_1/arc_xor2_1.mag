@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797955738
+timestamp 1797971401
 << nwell >>
 rect -48 350 1008 834
 << nmos >>
@@ -463,6 +463,8 @@ port 2 nsew ground bidirectional
 rlabel metal1 750 266 850 310 0 A
 port 3 nsew signal input
 rlabel metal1 110 368 166 416 0 B
+port 4 nsew signal input
+rlabel metal2 157 372 585 412 0 B
 port 4 nsew signal input
 rlabel metal1 42 120 74 640 0 X
 port 5 nsew signal output
