@@ -102,9 +102,11 @@ verilog:
 # Multiplier block
 # ----------------------------------------------------------------------------
 
+# written, checked in Icarus, then placed, routed and filled from the views
 block:
 	tclsh tcl/mult.tcl -design hybrid -to build/mult8
 	tclsh tests/test_mult8.tcl views/verilog
+	flow/mult8/run.sh flow fill timing
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -119,6 +121,9 @@ test:
 	start=$$(date +%s); \
 	$(SIGNOFF) run $(CONFIG) -j $(NPROC) || status=1; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	$(SIGNOFF) run signoff/mult8.toml -j $(NPROC) || status=1; \
+	echo "stage signoff mult8: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 clean:

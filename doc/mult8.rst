@@ -13,9 +13,9 @@ mult8 multiplier block
 (``arc_xor2_1``, ``arc_xnx2_1``, ``arc_mx2i_1`` and ``arc_cmp42_1``) and
 kit cells alone. The operands are registered on the rising edge of
 ``clk``, the tree ``mult8_hybrid`` forms their product, and the product
-and its parity are registered on the next rising edge. ``p`` and
-``parity`` therefore hold the result for the operands sampled at the
-previous rising edge. Every register is an ``sg13g2_dfrbpq_1``.
+is registered on the next rising edge, so ``p`` holds the product of the
+operands sampled at the previous rising edge. The parity of ``p`` is
+registered one edge later still. Every register is an ``sg13g2_dfrbpq_1``.
 
 The ports are listed in the following table.
 
@@ -26,7 +26,7 @@ clk    1     input     clock
 rst_n  1     input     asynchronous reset of every register, active low
 a, b   8     input     operands
 p      16    output    registered product
-parity 1     output    registered exclusive OR of the bits of ``p``
+parity 1     output    exclusive OR of the bits of ``p``, one edge later
 ====== ===== ========= ================================================
 
 ``tclsh tcl/mult.tcl -design hybrid -to DIR`` writes both modules to
@@ -95,8 +95,10 @@ carry (3, 5, 7, 8 and 11). Column 0 is ``pp_0_0`` itself. Column 15 has no
 carry cell, because the product is below 2^16.
 
 The parity is a balanced tree of 15 ``arc_xnx2_1`` in four stages, taken
-from their X outputs ahead of the product registers, so that it is
-registered with the product it belongs to.
+from their X outputs, over the outputs of the product registers. At the
+slow corner the tree does not fit behind the adder's last carry in the
+10 ns period (setup slack -0.385 ns in a routed run that took it ahead of
+the product registers), so it has a cycle of its own.
 
 2.3 Cell counts
 ---------------
@@ -153,8 +155,8 @@ temporary folder and compiles it in Icarus Verilog with the testbench
 ``-gspecify``, so the specify blocks are ignored and every cell is zero
 delay. The testbench applies all 65536 pairs of operands to a bare
 ``mult8_hybrid`` and to ``mult8``. It compares every product with Verilog
-multiplication and the registered parity with the exclusive OR of the
-expected product, and prints one line for each module.
+multiplication and the parity with the exclusive OR of the product one
+edge earlier, and prints one line for each module.
 
 .. code-block:: text
 

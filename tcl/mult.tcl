@@ -322,11 +322,18 @@ for {set bit 0} {$bit < $width} {incr bit} {
 label "tree"
 place $tree tree {a a_q b b_q p product}
 
-# parity as a balanced tree of exclusive ORs
+label "product registers"
+for {set bit 0} {$bit < $result} {incr bit} {
+    register p_reg_$bit "product\[$bit\]" "p\[$bit\]"
+}
+
+# Parity as a balanced tree of exclusive ORs of the registered product. It is
+# registered one edge after p, because the tree behind the adder's last
+# carry does not fit the period at the slow corner.
 label "parity"
 set inputs {}
 for {set bit 0} {$bit < $result} {incr bit} {
-    lappend inputs "product\[$bit\]"
+    lappend inputs "p\[$bit\]"
 }
 set stage 0
 while {[llength $inputs] > 1} {
@@ -344,11 +351,6 @@ while {[llength $inputs] > 1} {
         incr index
     }
     set inputs $outputs
-}
-
-label "product registers"
-for {set bit 0} {$bit < $result} {incr bit} {
-    register p_reg_$bit "product\[$bit\]" "p\[$bit\]"
 }
 register parity_reg [lindex $inputs 0] parity
 

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797971862
+timestamp 1797975101
 << nwell >>
 rect -48 350 1488 834
 << nmos >>
@@ -463,10 +463,13 @@ rect 922 445 954 546
 rect 1024 536 1056 546
 rect 1140 646 1172 656
 rect 1140 578 1172 614
+rect 1011 450 1069 480
 rect 917 436 959 445
 rect 917 396 918 436
 rect 958 396 959 436
 rect 917 387 959 396
+rect 1011 410 1020 450
+rect 1060 410 1069 450
 rect 841 358 883 361
 rect 841 352 886 358
 rect 841 312 842 352
@@ -476,7 +479,7 @@ rect 841 306 886 312
 rect 841 260 883 306
 rect 772 120 804 130
 rect 922 154 954 387
-rect 1011 362 1069 480
+rect 1011 362 1069 410
 rect 990 348 1069 362
 rect 1140 361 1172 546
 rect 1242 646 1274 712
@@ -573,6 +576,7 @@ rect 653 130 685 162
 rect 685 130 689 162
 rect 649 126 689 130
 rect 918 396 958 436
+rect 1020 410 1060 450
 rect 842 348 882 352
 rect 842 316 854 348
 rect 854 316 882 348
@@ -601,10 +605,13 @@ rect 60 308 100 564
 rect 179 480 768 520
 rect 808 480 817 520
 rect 188 412 228 480
-rect 1264 436 1304 564
+rect 1020 450 1069 522
 rect 371 396 380 436
 rect 420 396 918 436
 rect 958 396 967 436
+rect 1060 410 1069 450
+rect 1264 436 1304 564
+rect 1020 394 1069 410
 rect 1255 396 1264 436
 rect 1304 396 1313 436
 rect 1264 387 1304 396
@@ -632,7 +639,9 @@ rlabel metal1 1208 224 1212 232 0 A
 port 3 nsew signal input
 rlabel metal2 445 228 1261 268 0 A
 port 3 nsew signal input
-rlabel metal1 1011 302 1069 480 0 B
+rlabel metal1 1011 302 1069 398 0 B
+port 4 nsew signal input
+rlabel metal2 1020 394 1069 522 0 B
 port 4 nsew signal input
 rlabel metal1 268 120 300 640 0 X
 port 5 nsew signal output

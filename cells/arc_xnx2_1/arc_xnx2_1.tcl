@@ -144,7 +144,15 @@ m2h $y_bb [cx 12] [cx 26]
 pin A [expr {[px 23] - 0.08}] [expr {$y_a - 0.12}] [expr {[cx 24] + 0.08}] [expr {$y_a + 0.12}]
 pin_also A metal2 [expr {$x(8) - 0.145}] [expr {$y_a - 0.10}] [expr {$x(23) + 0.145}] [expr {$y_a + 0.10}]
 m1  [expr {[px 19] - 0.08}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.08}] [expr {$y_an + 0.15}]
-pin B [expr {[cx 20] - 0.145}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.145}] 2.40
+m1  [expr {[cx 20] - 0.145}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.145}] 2.40
+pin B [expr {[cx 20] - 0.145}] [expr {$y_an - 0.15}] [expr {[cx 20] + 0.145}] 1.99
+
+# B's own Metal2 between the an and bn wires, which a router reaches by
+# Via2 and leaves no room for a Via1 of its own beside the an wire
+set y_b 2.15
+via [cx 20] $y_b v v
+m2 [expr {[cx 20] - 0.10}] 1.97 [expr {[cx 20] + 0.145}] 2.61
+pin_also B metal2 [expr {[cx 20] - 0.10}] 1.97 [expr {[cx 20] + 0.145}] 2.61
 pin X  [expr {[cx 4] - 0.08}] 0.60 [expr {[cx 4] + 0.08}] 3.20 output
 pin XN [expr {[cx 0] - 0.08}] 0.60 [expr {[cx 0] + 0.08}] 3.20 output
 

@@ -21,6 +21,8 @@ module mult8_bench;
     int          checked = 0;
     int          wrong   = 0;
     logic [15:0] expected [LATENCY];
+    logic        parity_next     = 0;
+    logic        parity_expected = 0;
 
     // ------------------------------------------------------------------------
     // Checks
@@ -32,9 +34,9 @@ module mult8_bench;
     endtask
 
     task automatic check_product(input logic [15:0] product);
-        if (p !== product || parity !== ^product) begin
+        if (p !== product || parity !== parity_expected) begin
             wrong++;
-            $display("p %h parity %b, expected %h parity %b", p, parity, product, ^product);
+            $display("p %h parity %b, expected %h parity %b", p, parity, product, parity_expected);
             if (wrong >= 5)
                 fail("products wrong");
         end
@@ -81,6 +83,16 @@ module mult8_bench;
             begin
                 #((VECTORS + 100) * period);
                 fail("watchdog");
+            end
+
+            // parity registers the parity of p one edge later; p is read
+            // between edges, where it is steady
+            forever begin
+                @(negedge clk);
+                parity_next = ^p;
+                @(posedge clk);
+                #(period / 8);
+                parity_expected = parity_next;
             end
         join_none
 

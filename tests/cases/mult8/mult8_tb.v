@@ -23,6 +23,7 @@ module mult8_tb;
     integer     block_wrong   = 0;
     reg         reset_wrong   = 0;
     reg  [15:0] expected;
+    reg  [15:0] previous      = 0;
 
     // rising edge 4 ns after the operands, outputs read on the falling edge
     task cycle;
@@ -32,15 +33,17 @@ module mult8_tb;
         end
     endtask
 
+    // parity is that of p one edge earlier
     task check_block;
         begin
             block_checked = block_checked + 1;
-            if (p !== expected || parity !== ^expected) begin
+            if (p !== expected || parity !== ^previous) begin
                 block_wrong = block_wrong + 1;
                 if (block_wrong <= 5)
                     $display("mult8: p %h parity %b, expected %h parity %b",
-                             p, parity, expected, ^expected);
+                             p, parity, expected, ^previous);
             end
+            previous = expected;
         end
     endtask
 

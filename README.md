@@ -27,8 +27,8 @@ tt, ss, ff, sf and fs corners. The four cells pass every cell check of the
 sign-off, liberty, arcs and rebuilt included, and the compressor's spec
 rows stand as `signoff/pending` says. `tclsh arith.tcl compare CELL KIT`
 sets a cell beside the kit's nearest (`doc/compare.rst`), and `make block`
-writes the 8x8 multiplier and checks all its products in Icarus
-(`doc/mult8.rst`). Sites and areas are the lvs
+writes the 8x8 multiplier, checks all its products in Icarus, and places,
+routes and fills it with OpenROAD-flow-scripts (`doc/mult8.rst`). Sites and areas are the lvs
 check's figures from `signoff run signoff/arithcells.toml` on 2026-12-22.
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
@@ -37,12 +37,13 @@ The Verilog models in `views/verilog/` are generated from that table by
 
 ## 2. Set-up
 
-Two commands build and test the library from the repository root.
+The commands below build and test the library from the repository root.
 
 | command     | effect                                                          |
 |-------------|-----------------------------------------------------------------|
 | `make`      | builds every view of every cell                                 |
-| `make test` | runs the project's tests, then the sign-off                     |
+| `make block` | writes, checks, places and routes the mult8 block             |
+| `make test` | runs the project's tests, then the sign-off of the library and of mult8 |
 
 `make cells` builds the cells named in `DRAWN` in the Makefile, the cells
 whose layout exists. `make lib` characterises them at tt and ss, and
@@ -76,6 +77,9 @@ found on the build machine.
 | Tcl         | 8.6      | Debian package `tcl8.6`                                  |
 | tcllib      | 2.0      | Debian package `tcllib`                                  |
 | Icarus      | current  | `/usr/local/bin/iverilog`, used by the tests             |
+| OpenROAD    | 26Q2     | `/usr/local/bin/openroad`, taken as installed            |
+| Yosys       | 0.69     | `/usr/local/bin/yosys`, taken as installed               |
+| OpenROAD-flow-scripts | installed | `$FLOW_HOME`, default `/opt/orfs/flow`, with its ihp-sg13g2 platform |
 | signoff     | current  | `/opt/signoff/bin/signoff`, taken as installed           |
 
 Only Tcl and tcllib are installed through apt, and `.ci/run` installs them
