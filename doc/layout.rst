@@ -97,8 +97,41 @@ Metal2 tracks. A contact column with a contact on one side only carries
 its Metal1 across the row to any track, and two gate contacts rise in
 Metal1 to theirs, so no Metal2 wire crosses another.
 
-Every cell keeps its signal pins on Metal1. The LEF views are written by
-``lef write -pinonly``, so every inner shape stands in them as drawn. The
-router cannot yet reach four pins, arc_xor2_1 B, arc_mx2i_1 S, arc_xnx2_1 A
-and arc_cmp42_1 X1, because a Metal2 wire of the cell runs over each; the
-block's notes and the pending list record it.
+5. Pin access
+=============
+
+The LEF views are written by ``lef write -pinonly``, so every inner shape
+stands in them as drawn and a pin is exactly the area of its labels. Most
+inputs lie under a Metal2 wire of their own cell, where no Via1 of a router
+fits, so their pins also hold Metal2 of their own net, which a router
+reaches from above with a Via2. The pins that hold Metal2 are listed in
+the following table.
+
+============ ====== ============================================================
+Cell         Pin    Metal2 in the pin
+============ ====== ============================================================
+arc_xor2_1   B      the select wire from the B inverter to the pass gates
+arc_mx2i_1   S      the select wire from the S inverter to the pass gates
+arc_xnx2_1   A      the A wire to the pass devices and the A inverter
+arc_xnx2_1   B      a pad on its own Via1 in column 20, between the an and bn wires
+arc_cmp42_1  X1     the X1 wire to the module 1 gates
+arc_cmp42_1  X2, X4 a pad on its own Via1, from track t2 to t3, over the inverter
+arc_cmp42_1  X3, CI the wire of the input to its gates
+============ ====== ============================================================
+
+For B of arc_xnx2_1 the buffer's branch of bn climbs to 2.92 um before it
+crosses column 20, which leaves room for the pad. Over the X2 and X4
+inverters of arc_cmp42_1 the wire on t3 (x1n and x3n) drops to a Metal3
+jog on t0 for 1.1 um, so that the input has t3 to itself. A Magic label
+whose box takes in a via cut is shrunk to a via-free part of the metal, so
+some Metal1 pin shapes are small. The Metal2 of the same pin is the one a
+router uses.
+
+OpenROAD's pin access (``pin_access``) finds an access point on every pin
+of the four cells in both row orientations, and mult8 routes with no
+violation (doc/mult8.rst).
+
+arc_cmp42_1 runs Metal2 (the xb wire on t0 and a wire on t8) and its
+Metal3 jogs over its own rails. A via stack that a power grid drops onto a
+rail over it shorts those nets to the supply, so a block must feed the
+rails where no such cell lies, as mult8 does from a ring around the rows.
