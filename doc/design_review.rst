@@ -71,7 +71,9 @@ the arithcells architecture.
      - high
      - The kit's KLayout fillers run on the routed GDS with a small core
        margin, and each density is recorded.
-     - The block sign-off's DRC with density comes with mult8 stage 1.
+     - The block sign-off's DRC with density, which passes on mult8 stage
+       1. Its fill is the project's own, drawn to the kit's fill rules,
+       because the kit's fillers reached about 34 % (mult8 notes, section 4).
    * - DR6
      - 200 glitch cycles of 10 ns on a 2,240-transistor tree take 44 minutes
        to 2 hours of one core.

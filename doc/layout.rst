@@ -127,9 +127,11 @@ whose box takes in a via cut is shrunk to a via-free part of the metal, so
 some Metal1 pin shapes are small. The Metal2 of the same pin is the one a
 router uses.
 
-OpenROAD's pin access (``pin_access``) finds an access point on every pin
-of the four cells in both row orientations, and mult8 routes with no
-violation (doc/mult8.rst).
+``tests/test_pin_access.tcl`` runs OpenROAD's ``pin_access`` on the
+committed LEF views, two copies of each cell with one in a flipped row,
+and finds an access point on every pin. It reports S of the arc_mx2i_1
+view written before this change. mult8 routes with no violation (mult8
+notes, section 4).
 
 arc_cmp42_1 runs Metal2 (the xb wire on t0 and a wire on t8) and its
 Metal3 jogs over its own rails. A via stack that a power grid drops onto a

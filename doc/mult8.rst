@@ -179,7 +179,8 @@ a model or the kit's files are missing.
 ``flow/mult8/run.sh`` places and routes the block with
 OpenROAD-flow-scripts on the ihp-sg13g2 platform, fills it and checks it.
 It runs the stages named on its command line, or all of them in the order
-of the following table, and prints the time of each.
+of the following table, and prints the time of each. ``make block`` runs
+the generator and its Icarus test, then the flow, fill and timing stages.
 
 ======= =============================================== ==========================================
 Stage   Work                                            Output in ``build/mult8``
@@ -202,111 +203,103 @@ netlist         the generator's, which Yosys only flattens
 project views   ``views/lef/arc_*.lef``, ``build/gds/arc_*.gds`` and the
                 Liberty of ``views/lib`` at the slow, typical and fast
                 corners
-core            72 % utilisation, square, 3.78 um margin (one row)
-supply          Metal1 rails, and TopMetal1 and TopMetal2 stripes 2.2 um
-                wide at a 50.4 um pitch, which are the supply pins
+core            72 % utilisation, square, 10.08 um margin
+supply          Metal1 rails fed at both ends from a ring of TopMetal1
+                and TopMetal2, 2.2 um wide and 2.0 um apart, 0.8 um
+                outside the core; the ring is the supply pins
 tracks          0.48 um by 0.42 um on Metal1 to Metal5, the cells' grid
 repair          slow and fast corners, hold margin 0.05 ns, clock-tree
                 clusters of 8 at most
 tree            dont_touch on every tree instance and every net between
                 two tree instances
 routing         ``OR_SEED`` 7
-fill            ``sg13g2_fill_1`` to ``sg13g2_fill_8``, the flow's metal
-                fill, then the kit's fillers
+fill            ``sg13g2_fill_1`` to ``sg13g2_fill_8`` and the flow's
+                metal fill, then ``fill.py``
 =============== ==========================================================
 
-The supply grid has no ring, so the core margin stays at one row.
-``flow/mult8/dont_touch.tcl`` holds the tree as soon as the netlist is
-read, and it ties the tree's supply pins first, because ``global_connect``
-skips dont_touch instances. The port budgets of
+No supply stripe crosses the core. arc_cmp42_1 runs Metal2 and Metal3 over
+its rails, and the via stacks that stripes over the core drop onto the
+rails shorted its xb and xbn nets to the supply in every compressor of an
+earlier run (the lvs item of the routed check). The ring needs 7.2 um
+beside the core. The margin of 10.08 um, a multiple of both track pitches,
+leaves the input and output pins at the die edge clear of the ring's via
+stacks. ``flow/mult8/dont_touch.tcl`` holds the tree as soon as the
+netlist is read, and it ties the tree's supply pins first, because
+``global_connect`` skips dont_touch instances. The port budgets of
 ``flow/mult8/constraint.sdc`` count from the registers' mean clock arrival,
 so ``flow/mult8/post_cts.tcl`` reads the SDC again after clock tree
 synthesis, and timing is repaired only then.
 
 ``fill.py`` copies the block's pins from the pin datatype to drawn metal,
-which the deck asks for under every pin. It then runs the kit's fillers for
-Activ and GatPoly, for Metal1 to Metal5 and for the top metals on the top
-cell, inside a temporary EdgeSeal frame 1 um within the die, keeps the
-kit's top-metal fill 3.05 um from the flow's, flattens the fill into the
-top cell and writes the density of each layer over the die.
+which the deck asks for under every pin, and adds its own fill on
+datatype 22 in the top cell. Activ squares of 4.6 um down to 1.0 um,
+crossed by a GatPoly bar where they are large enough, keep clear of every
+instance that holds a device layer. Metal1 to Metal5 get boxes of 5 um
+down to 1 um and the top metals boxes of 10 um down to 5 um. The rule
+values come from the kit's JSON, except the fill widths, spaces and end
+cap, which the extra deck checks with values of its own (AFil.b 0.42 um,
+MFil.a1 1.0 um and MFil.b 0.42 um, where the JSON gives 1.0, 2.0 and 0.6).
+Each layer takes the sparsest spacing that reaches a quarter of its
+allowed range. The report lists each layer's global density and each
+800 um window.
 
 4.2 Results
 -----------
 
-The generated netlist stops at global routing, where a pin cannot be
-reached (DRT-0073). ``magic/build.tcl`` now writes the LEF views with
-``lef write -pinonly``, which lists every shape as it is drawn, and with
-them ``flow/mult8/run.sh netlist flow`` (2026-12-22, 28 s) stopped on
-``arc_xor2_1`` B, ``arc_mx2i_1`` S, ``arc_xnx2_1`` A and ``arc_cmp42_1``
-X1. Each of these Metal1 pins lies under a Metal2 wire of its own cell, so
-no Via1 fits on it. With the views written by ``-hide``, which cover each
-cell with one Metal2 obstruction, the pins that failed were
-``arc_xor2_1`` A, ``arc_xnx2_1`` A, ``arc_mx2i_1`` A0 and ``arc_cmp42_1``
-X1. The layouts must leave a Via1 site on every pin before the block
-routes.
-
-The figures below therefore come from a stand-in of stage 1, in which
-every ``arc_cmp42_1`` is built from four ``arc_xor2_1`` and two
-``arc_mx2i_1`` and every ``arc_xnx2_1`` is replaced by ``arc_xor2_1``.
-Icarus checked its 65536 products with 0 wrong. It was routed with LEF
-views written by Magic without ``-hide`` and with the Liberty of commit
-64a9569, given to ``flow/mult8/run.sh`` in ``MULT8_VERILOG``,
-``MULT8_LEF_DIR`` and ``MULT8_LIB_DIR``. The run on 8 cores took 100 s for
-the flow, 4 s for the fill, 1 s for timing and about 25 s for the DRC.
-
-The size of the routed stand-in is given in the following table.
+The figures below are from ``flow/mult8/run.sh netlist flow fill timing``
+on the committed views, 8 cores, 2026-12-22 (4 min 26 s, 14.2 CPU minutes,
+9 s of fill), and from ``signoff run signoff/mult8.toml``, which ended in
+SIGNOFF PASS with 27 checks passed and its figures recorded in
+``runs/signoff.csv``. The size of the block is given in the following
+table.
 
 ==================== ====================================================
 Figure               Value
 ==================== ====================================================
-die                  94.955 um x 94.955 um, 9016 um2
-core                 86.88 um x 86.94 um, 7553 um2
-cells                342, of which 54 are port buffers and clock tree
-cell area            5944 um2, 79 % of the core
-fill cells           288
-tree                 240 instances, untouched
+die                  105.98 um x 105.98 um, 11233 um2
+core                 85.44 um x 83.16 um, 7105 um2
+cell area            5748 um2
+tree and registers   193 cells, untouched (19 arc_cmp42_1, 24 arc_xnx2_1,
+                     27 arc_xor2_1, 8 arc_mx2i_1, 82 sg13g2_and2_1, 33
+                     sg13g2_dfrbpq_1)
+added by the flow    38 sg13g2_buf_1, 9 sg13g2_buf_4 and 7 sg13g2_inv_1
+                     for ports, clock tree and hold
+fill cells           227
+wire length          5855 um
 ==================== ====================================================
 
-The worst slack at each corner, with the project's Liberty beside the
-kit's and the flow's parasitics, is given in the following table.
+The detailed router ends with no violation. The worst slack at each
+corner, from the timing stage with the project's Liberty beside the kit's
+and the flow's parasitics, is given in the following table. The sign-off's
+own timing, with its extraction, gives 1.357 ns setup and 0.086 ns hold.
 
 =============== ========== =========
 Corner          Setup (ns) Hold (ns)
 =============== ========== =========
-slow_1p08V_125C 3.044      0.126
-typ_1p20V_25C   5.650      0.101
-fast_1p32V_m40C 7.157      0.083
+slow_1p08V_125C 1.376      0.127
+typ_1p20V_25C   4.739      0.103
+fast_1p32V_m40C 6.545      0.086
 =============== ========== =========
 
-The density of each layer over the die after fill, as ``fill.py`` and the
-kit's density deck both give it, is listed in the following table.
+The density of each layer over the die after fill, from ``fill.py``'s
+report, is listed in the following table. The flow's own metal fill is
+counted under fill.
 
 ========= ======= ====== ======= =========
 Layer     Drawn % Fill % Total % Rule %
 ========= ======= ====== ======= =========
-Activ     29.47   0.00   29.47   35 to 55
-GatPoly   15.43   0.00   15.43   15 or more
-Metal1    27.28   0.00   27.28   35 to 60
-Metal2    9.83    1.96   11.80   35 to 60
-Metal3    8.62    3.04   11.66   35 to 60
-Metal4    3.30    12.99  16.28   35 to 60
-Metal5    0.54    33.13  33.67   35 to 60
-TopMetal1 6.43    23.29  29.72   25 to 70
-TopMetal2 6.36    23.29  29.65   25 to 70
+Activ     21.66   19.20  40.86   35 to 55
+GatPoly   11.09   9.39   20.47   15 or more
+Metal1    21.80   20.18  41.98   35 to 60
+Metal2    9.05    32.95  42.00   35 to 60
+Metal3    6.28    37.35  43.62   35 to 60
+Metal4    2.67    41.21  43.88   35 to 60
+Metal5    0.55    44.21  44.76   35 to 60
+TopMetal1 7.31    32.72  40.03   25 to 70
+TopMetal2 7.49    29.38  36.87   25 to 70
 ========= ======= ====== ======= =========
 
-The kit's DRC of ``build/mult8/mult8.gds`` fails the global density rules
-AFil.g and M1.j to M5.j. Its only other markers are 6 of V1.a and 3 of
-M2.c1, where the router put a via beside a cell's own Via1, which the
-stand-in LEF views do not show.
-
-4.3 Density
------------
-
-The kit's fillers cannot raise this block to the global rules. In the core
-the rows leave no room for a 3.4 um Activ square, the routing leaves little
-for metal fill, and the core holds 35 % Activ at 73 % utilisation. A wider
-margin does not help either. With a 30 um margin on a 155.7 um die the
-fill covered 34 % Activ and 30 % to 35 % of Metal1 to Metal5 across the
-margin, no more than the 35 % that AFil.g and Mn.j ask for, and the die
-reached 34.1 % Activ and 23 % to 34 % on Metal1 to Metal5.
+The sign-off's drc check ran the kit's main and extra rules with density
+on ``build/mult8/mult8.gds`` and found no marker, and its lvs check
+matched every pin of every instance. The same GDS passes the routed check
+of ``signoff/arithcells.toml``.
