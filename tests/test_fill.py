@@ -9,10 +9,11 @@
 import os
 import shutil
 import subprocess
-import sys
 import tempfile
 
 import klayout.db as kdb
+
+import cases_main
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "flow", "mult8", "fill.py")
@@ -283,22 +284,21 @@ def case_fill_rules():
     return True, f"{', '.join(counts)} shapes keep the kit's fill rules"
 
 
-def case_missing_gds():
+def refused(path, what):
     with tempfile.TemporaryDirectory() as folder:
-        code, messages, _, output = run_fill(os.path.join(CASES, "absent.gds"), folder)
+        code, messages, _, output = run_fill(path, folder)
         written = os.path.exists(output)
     if code == 0 or written:
-        return False, f"exit {code} on a missing GDS"
+        return False, f"exit {code} on {what}"
     return True, messages.splitlines()[-1]
+
+
+def case_missing_gds():
+    return refused(os.path.join(CASES, "absent.gds"), "a missing GDS")
 
 
 def case_garbled_gds():
-    with tempfile.TemporaryDirectory() as folder:
-        code, messages, _, output = run_fill(os.path.join(CASES, "garbled_gds.txt"), folder)
-        written = os.path.exists(output)
-    if code == 0 or written:
-        return False, f"exit {code} on a garbled GDS"
-    return True, messages.splitlines()[-1]
+    return refused(os.path.join(CASES, "garbled_gds.txt"), "a garbled GDS")
 
 
 def case_no_top_cell():
@@ -326,19 +326,5 @@ CASE_LIST = [
 # Main
 # ----------------------------------------------------------------------------
 
-
-def main():
-    failed = 0
-    for name, case in CASE_LIST:
-        try:
-            passed, note = case()
-        except Exception as error:  # report, keep going
-            passed, note = False, f"{type(error).__name__}: {error}"
-        print(f"{'PASS' if passed else 'FAIL'} {name}: {note}")
-        failed += not passed
-    print(f"{len(CASE_LIST) - failed} of {len(CASE_LIST)} cases pass")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    cases_main.main(CASE_LIST)

@@ -14,6 +14,8 @@ import tempfile
 
 import klayout.db as kdb
 
+import cases_main
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "rowfacts.py")
 TEMPLATE = os.path.join(ROOT, "magic", "template.tcl")
@@ -160,19 +162,5 @@ CASE_LIST = [
 # Main
 # ----------------------------------------------------------------------------
 
-
-def main():
-    failed = 0
-    for name, case in CASE_LIST:
-        try:
-            passed, note = case()
-        except Exception as error:  # report, keep going
-            passed, note = False, f"{type(error).__name__}: {error}"
-        print(f"{'PASS' if passed else 'FAIL'} {name}: {note}")
-        failed += not passed
-    print(f"{len(CASE_LIST) - failed} of {len(CASE_LIST)} cases pass")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    cases_main.main(CASE_LIST)

@@ -123,28 +123,20 @@ set t8 3.49
 # Local primitives
 # ----------------------------------------------------------------------------
 
-# Metal2 path through x y corners, 0.20 um wide with square ends that cover
-# each corner; vias at the ends draw their own caps.
-proc m2path {args} {
+# Path on LAYER through x y corners, 0.20 um wide with square ends that
+# cover each corner; vias at the ends draw their own caps.
+proc wire_path {layer args} {
     global rule
     set h [expr {$rule(m2_width) / 2.0}]
     foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
         if {$xb eq ""} break
-        paint_um metal2 [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
+        paint_um $layer [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
             [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
     }
 }
 
-# Metal3 path through x y corners, as m2path
-proc m3path {args} {
-    global rule
-    set h [expr {$rule(m2_width) / 2.0}]
-    foreach {xa ya} [lrange $args 0 end-2] {xb yb} [lrange $args 2 end] {
-        if {$xb eq ""} break
-        paint_um metal3 [expr {min($xa, $xb) - $h}] [expr {min($ya, $yb) - $h}] \
-            [expr {max($xa, $xb) + $h}] [expr {max($ya, $yb) + $h}]
-    }
-}
+proc m2path {args} { wire_path metal2 {*}$args }
+proc m3path {args} { wire_path metal3 {*}$args }
 
 # Via2 centred at x, y, both landings capped left and right
 proc via2 {x y} {
