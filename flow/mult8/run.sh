@@ -36,7 +36,8 @@ netlist() {
 flow() {
     mkdir -p "$orfs"
     local verilog="${MULT8_VERILOG:-$build/mult8.v}"
-    make -f "$flow_home/Makefile" \
+    # The flow's Makefile runs serially: a -j from a calling make breaks it.
+    env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$flow_home/Makefile" \
         DESIGN_CONFIG="$root/flow/mult8/config.mk" \
         FLOW_HOME="$flow_home" \
         WORK_HOME="$orfs" \
