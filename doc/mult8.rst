@@ -250,8 +250,9 @@ The figures below are from ``flow/mult8/run.sh netlist flow fill timing``
 on the committed views, 8 cores, 2026-12-22 (4 min 26 s, 14.2 CPU minutes,
 9 s of fill), and from ``signoff run signoff/mult8.toml``, which ended in
 SIGNOFF PASS with 27 checks passed and its figures recorded in
-``runs/signoff.csv``. The size of the block is given in the following
-table.
+``runs/signoff.csv``. Pinned to 2 cores with ``taskset``, the flow took
+314 s and the sign-off gave the same figures and passed its record check.
+The size of the block is given in the following table.
 
 ==================== ====================================================
 Figure               Value
