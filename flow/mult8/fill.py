@@ -369,6 +369,25 @@ insert((1, 22), activ)
 insert((5, 22), poly)
 choices += [("Activ", activ.count(), gap), ("GatPoly", poly.count(), gap)]
 
+
+def fill_metal_layer(name, drawn, fill_pair, nofill, slit, sizes, space,
+                     clearance, trans_clearance, gaps, low, high):
+    sizes = [(units(width), units(height)) for width, height in sizes]
+    existing = region([fill_pair])
+    free = (inside_die(units(space))
+            - region([drawn]).sized(units(rule(clearance)))
+            - existing.sized(units(space))
+            - keep_out([trans], rule(trans_clearance))
+            - region([nofill, slit, no_metal_fill]))
+    trials = [(None, lambda: pya.Region())]
+    trials += [(gap, lambda gap=gap: fill_metal(free, existing, sizes, units(gap), units(space)))
+               for gap in gaps]
+    gap, fill = pick(trials, lambda result:
+                     coverage([drawn, fill_pair], result, slit) >= aim(low, high))
+    insert(fill_pair, fill)
+    choices.append((name, fill.count(), gap))
+
+
 # Metal1 to Metal5
 for name, drawn, fill_pair, nofill, slit, number in metals:
     narrow = deck_rule(rf"Metal{number}_filler\.ext_width\(([\d.]+)\.um\)")
@@ -377,21 +396,9 @@ for name, drawn, fill_pair, nofill, slit, number in metals:
     middle = 2 * narrow
     sizes = [(wide, wide), (wide, middle), (middle, wide), (middle, middle),
              (wide, narrow), (narrow, wide), (narrow, narrow)]
-    sizes = [(units(width), units(height)) for width, height in sizes]
-    existing = region([fill_pair])
-    free = (inside_die(units(space))
-            - region([drawn]).sized(units(rule("MFil_c")))
-            - existing.sized(units(space))
-            - keep_out([trans], rule("MFil_d"))
-            - region([nofill, slit, no_metal_fill]))
-    trials = [(None, lambda: pya.Region())]
-    trials += [(gap, lambda gap=gap: fill_metal(free, existing, sizes, units(gap), units(space)))
-               for gap in [3.0, 2.0, 1.4, 1.0, 0.7, space]]
     low, high = ("M1_j", "M1_k") if number == 1 else ("Mn_j", "Mn_k")
-    gap, fill = pick(trials, lambda result:
-                     coverage([drawn, fill_pair], result, slit) >= aim(low, high))
-    insert(fill_pair, fill)
-    choices.append((name, fill.count(), gap))
+    fill_metal_layer(name, drawn, fill_pair, nofill, slit, sizes, space, "MFil_c", "MFil_d",
+                     [3.0, 2.0, 1.4, 1.0, 0.7, space], low, high)
 
 # TopMetal1 and TopMetal2
 for name, drawn, fill_pair, nofill, slit, prefix in top_metals:
@@ -399,21 +406,9 @@ for name, drawn, fill_pair, nofill, slit, prefix in top_metals:
     wide = rule(f"{prefix}Fil_a1")
     space = rule(f"{prefix}Fil_b")
     sizes = [(wide, wide), (narrow, wide), (wide, narrow), (narrow, narrow)]
-    sizes = [(units(width), units(height)) for width, height in sizes]
-    existing = region([fill_pair])
-    free = (inside_die(units(space))
-            - region([drawn]).sized(units(rule(f"{prefix}Fil_c")))
-            - existing.sized(units(space))
-            - keep_out([trans], rule(f"{prefix}Fil_d"))
-            - region([nofill, slit, no_metal_fill]))
-    trials = [(None, lambda: pya.Region())]
-    trials += [(gap, lambda gap=gap: fill_metal(free, existing, sizes, units(gap), units(space)))
-               for gap in [3 * space, 2 * space, 1.5 * space, space]]
-    low, high = f"{prefix}_c", f"{prefix}_d"
-    gap, fill = pick(trials, lambda result:
-                     coverage([drawn, fill_pair], result, slit) >= aim(low, high))
-    insert(fill_pair, fill)
-    choices.append((name, fill.count(), gap))
+    fill_metal_layer(name, drawn, fill_pair, nofill, slit, sizes, space,
+                     f"{prefix}Fil_c", f"{prefix}Fil_d",
+                     [3 * space, 2 * space, 1.5 * space, space], f"{prefix}_c", f"{prefix}_d")
 
 layout.write(output)
 for name, count, gap in choices:
