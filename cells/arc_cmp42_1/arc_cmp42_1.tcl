@@ -73,7 +73,7 @@ begin_cell arc_cmp42_1 {
     {g X3 xb 0.50 0.30}
     {s 0.085}
     {c x4b VDD}
-    {s 0.085}
+    {s 0.205}
     {g x3n xbn 0.50 0.30}
     {c xb xb}
     {g X3 - 0.50 0}
@@ -106,10 +106,9 @@ begin_cell arc_cmp42_1 {
 }
 
 # ----------------------------------------------------------------------------
-# Metal2 tracks, 0.41 um apart; t0 and t8 pass over the rails, so no via
+# Metal2 tracks, 0.41 um apart, all clear of the rail bands
 # ----------------------------------------------------------------------------
 
-set t0 0.21
 set t1 0.62
 set t2 1.03
 set t3 1.44
@@ -117,7 +116,6 @@ set t4 1.85
 set t5 2.26
 set t6 2.67
 set t7 3.08
-set t8 3.49
 
 # ----------------------------------------------------------------------------
 # Local primitives
@@ -138,30 +136,47 @@ proc wire_path {layer args} {
 proc m2path {args} { wire_path metal2 {*}$args }
 proc m3path {args} { wire_path metal3 {*}$args }
 
-# Via2 centred at x, y, both landings capped left and right
-proc via2 {x y} {
+# Via2 centred at x, y, the Metal3 landing capped left and right and the
+# Metal2 landing along M2DIR
+proc via2 {x y {m2dir h}} {
     global rule
     set v   [expr {$rule(via) / 2.0}]
     set far [expr {$v + $rule(via_cap)}]
-    paint_um metal2 [expr {$x - $far}] [expr {$y - $v}] [expr {$x + $far}] [expr {$y + $v}]
+    if {$m2dir eq "h"} {
+        paint_um metal2 [expr {$x - $far}] [expr {$y - $v}] [expr {$x + $far}] [expr {$y + $v}]
+    } else {
+        paint_um metal2 [expr {$x - $v}] [expr {$y - $far}] [expr {$x + $v}] [expr {$y + $far}]
+    }
     paint_um metal3 [expr {$x - $far}] [expr {$y - $v}] [expr {$x + $far}] [expr {$y + $v}]
     paint_um via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
 }
 
 # A Metal2 wire on t3 from x FROM to x TO that passes over an input
-# inverter leaves Metal2 there for Metal3 on t0, so that the input can take
-# a Via1 at x XV and Metal2 of its own from t2 to t3.
-proc t3_hop {from to xv} {
-    global t0 t2 t3
+# inverter leaves Metal2 there for Metal3 on track HOP, so that the input
+# can take a Via1 at x XV and Metal2 of its own from t2 to t3.
+proc t3_hop {from to xv hop} {
+    global t2 t3
     set in  [expr {$xv - 0.545}]
     set out [expr {$xv + 0.555}]
     m2path $from $t3 $in $t3
     m2path $out $t3 $to $t3
     via2 $in $t3
     via2 $out $t3
-    m3path $in $t3 $in $t0 $out $t0 $out $t3
+    m3path $in $t3 $in $hop $out $hop $out $t3
     via $xv $t3 h h
     m2 [expr {$xv - 0.19}] [expr {$t2 - 0.10}] [expr {$xv + 0.07}] [expr {$t3 + 0.10}]
+}
+
+# Via1 with a Via2 stacked on it, Metal3 capped left and right. The
+# Metal2 between runs along the track from x1 to x2, and down to y1 if
+# given, for M2.d.
+proc via12 {x y x1 x2 {y1 ""}} {
+    via $x $y
+    via2 $x $y
+    if {$y1 eq ""} {
+        set y1 [expr {$y - 0.10}]
+    }
+    m2 $x1 $y1 $x2 [expr {$y + 0.10}]
 }
 
 # Lone n contact in column INDEX, whose diffusion runs along the row from
@@ -309,7 +324,7 @@ pad_via 20 $t3 -0.04 up
 set pad26 [pad_via 26 $t3 -0.04]
 
 set x2_via [expr {([cx 16] + [px 17]) / 2.0}]
-t3_hop [cx 5] $pad26 $x2_via
+t3_hop [cx 5] $pad26 $x2_via $t1
 
 # xa: module 1a strap to the CO gate and the module 1c gates
 set pad9 [pad_via 9 $t5 -0.04]
@@ -349,24 +364,27 @@ via [cx 45] $t3
 pad_via 55 $t3 -0.04 up
 set pad61 [pad_via 61 $t3 -0.04]
 set x4_via [expr {([cx 51] + [px 52]) / 2.0}]
-t3_hop [cx 45] $pad61 $x4_via
+t3_hop [cx 45] $pad61 $x4_via $t5
 
-# xd and xdn: module 1c over module 1b on t8 and t7, then down to t6 and
-# t5 once the module 1b strap of xbn is passed
+# xd and xdn: module 1c over module 1b, xd on Metal3 along t7 and xdn on
+# Metal2 along t7, then down to t6 and t5 once the module 1b strap of xbn
+# is passed
 set jog_xdn [expr {[cx 56] + 0.455}]
 set jog_xd  [expr {$jog_xdn + 0.41}]
-via [cx 34] $t7
+via12 [cx 34] $t7 [expr {[cx 34] - 0.16}] [expr {[cx 34] + 0.59}]
 m1h $t6 [cx 34] [px 39]
-m2path [cx 34] $t7 [cx 34] $t8 $jog_xd $t8 $jog_xd $t6
+m3path [cx 34] $t7 $jog_xd $t7
+via2 $jog_xd $t7 v
+m2path $jog_xd $t7 $jog_xd $t6
 via [cx 40] $t7
 m1h $t5 [px 35] [cx 40]
 m2path [cx 40] $t7 $jog_xdn $t7 $jog_xdn $t5
 
-# xb: module 1c middle to module 1b along t0
-set jog_xb [expr {[cx 45] - 0.015}]
+# xb: module 1c middle to module 1b on Metal3 along t1, under the X4 pad
 low_via 37
-via [cx 62] $t1
-m2path [cx 37] $t1 $jog_xb $t1 $jog_xb $t0 [cx 62] $t0 [cx 62] $t1
+via12 [cx 37] $t1 [expr {[cx 37] - 0.375}] [expr {[cx 37] + 0.375}]
+via12 [cx 62] $t1 [expr {[cx 59] + 0.355}] [expr {[cx 64] - 0.31}] 0.46
+m3path [cx 37] $t1 [cx 62] $t1
 m1h $t6 [px 57] [cx 62]
 
 # xbn: module 1c ends, up to t5 past the last xan via, module 1b strap
