@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797984076
+timestamp 1797984526
 << nwell >>
 rect -48 350 4656 834
 << nmos >>
@@ -1887,7 +1887,7 @@ rect 2820 268 3042 308
 rect 3082 268 3091 308
 rect 3185 268 3194 308
 rect 3234 268 3243 308
-rect 3737 268 3746 308
+rect 3582 268 3746 308
 rect 3786 268 3795 308
 rect 3949 268 3964 308
 rect 4004 268 4013 308
@@ -1902,7 +1902,7 @@ rect 2697 186 2706 226
 rect 2746 186 3472 226
 rect 3512 186 3521 226
 rect 3220 144 3260 186
-rect 3746 144 3786 268
+rect 3582 144 3622 268
 rect 749 104 758 144
 rect 798 104 1231 144
 rect 1271 104 1280 144
@@ -1915,7 +1915,7 @@ rect 3066 104 3118 144
 rect 3158 104 3178 144
 rect 3066 92 3178 104
 rect 3313 104 3322 144
-rect 3362 104 3786 144
+rect 3362 104 3622 144
 rect 3929 104 3938 144
 rect 3978 104 4194 144
 rect 4234 104 4243 144

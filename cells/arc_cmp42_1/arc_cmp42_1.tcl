@@ -439,10 +439,12 @@ via [cx 64] $t7
 via [cx 71] $t7
 m2path [cx 64] $t7 $riser81 $t7
 
-# nc: C gates to the C output inverter
+# nc: C gates to the C output inverter. It climbs to t3 well before the C
+# strap, so a router's Via1 fits on the strap's lower end at any offset.
 set pad75 [pad_via 75 $t3 -0.04]
+set jog_nc [expr {[cx 69] + 0.55}]
 via [cx 66] $t1
-m2path [cx 66] $t1 $pad75 $t1 $pad75 $t3
+m2path [cx 66] $t1 $jog_nc $t1 $jog_nc $t3 $pad75 $t3
 
 # CI: inverter to the S gates, down to t3 clear of the ns via
 set pad72 [expr {[px 72] + 0.04}]
