@@ -1,0 +1,4 @@
+# A LEF file without a MACRO.
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+END LIBRARY
