@@ -34,12 +34,16 @@ all:
 check-sources:
 	@$(if $(strip $(MISSING)),echo "error: $(firstword $(MISSING)) missing" >&2; exit 1,true)
 
+# a failed cell keeps no GDS or LEF that a later make would take as up to date
 .SECONDEXPANSION:
 build/gds/%.gds build/lef/%.lef: $$(wildcard cells/$$*/$$*.mag) $$(wildcard magic/build.tcl) | check-sources
 	@mkdir -p build/gds build/lef build/log
 	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) magic/build.tcl \
 	    </dev/null >build/log/$*.magic.log 2>&1 \
-	    || { echo "error: magic failed on $*, see build/log/$*.magic.log" >&2; exit 1; }
+	    || { rm -f build/gds/$*.gds build/lef/$*.lef; \
+	         reason=$$(grep -m 1 '^error: ' build/log/$*.magic.log); \
+	         echo "$${reason:-error: cells/$*/$*.mag: magic failed}, see build/log/$*.magic.log" >&2; \
+	         exit 1; }
 
 # views/ is touched only once every cell has built
 cells: $(GDS) $(LEF)

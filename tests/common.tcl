@@ -31,12 +31,12 @@ proc run {args} {
     return [list $status $stdout $stderr]
 }
 
-# copy of the project in a temporary folder
-proc project_copy {} {
+# copy of the project in a temporary folder, with any extra entries named
+proc project_copy {{extra {}}} {
     set base [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
                   arithcells-test-[pid]-[clock clicks]]
     file mkdir $base
-    foreach entry {arith.tcl Makefile tcl cells views} {
+    foreach entry [concat {arith.tcl Makefile tcl cells views} $extra] {
         set source [file join $::root $entry]
         if {[file exists $source]} {
             file copy $source [file join $base $entry]

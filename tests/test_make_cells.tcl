@@ -1,0 +1,110 @@
+# ----------------------------------------------------------------------------
+# test_make_cells.tcl   make cells on broken layouts leaves views alone
+# ----------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# A calling make's jobserver flags would reach the copy's make.
+proc make_in {copy args} {
+    return [run env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $copy {*}$args]
+}
+
+# lines of stderr that start with "error:"
+proc error_lines {text} {
+    return [lsearch -all -inline [split $text \n] "error: *"]
+}
+
+set copy  [project_copy magic]
+set views [file join $copy views]
+set cell  arc_xor2_1
+set mag   [file join $copy cells $cell $cell.mag]
+set lef   [file join $copy build lef $cell.lef]
+set good  [read_text $mag]
+
+# ----------------------------------------------------------------------------
+# Every drawn cell builds, without sign-off
+# ----------------------------------------------------------------------------
+
+set cells {}
+foreach path [lsort [glob -nocomplain [file join $copy cells * *.mag]]] {
+    lappend cells [file rootname [file tail $path]]
+}
+check {[llength $cells] >= 4} "layouts found"
+
+set targets {}
+foreach name $cells {
+    lappend targets build/gds/$name.gds build/lef/$name.lef
+}
+lassign [make_in $copy {*}$targets] status stdout stderr
+check {$status == 0} "every layout builds its GDS and LEF"
+foreach name $cells {
+    set path [file join $copy build lef $name.lef]
+    set text [expr {[file exists $path] ? [read_text $path] : ""}]
+    check {[regexp -line "^MACRO $name\$" $text] && [regexp -line {^\s*PIN } $text]} \
+        "$name.lef has its macro and pins"
+    check {[file size [file join $copy build gds $name.gds]] > 0} "$name.gds is written"
+}
+
+# ----------------------------------------------------------------------------
+# Broken layouts stop make cells before views/
+# ----------------------------------------------------------------------------
+
+set lines [split [string trimright $good \n] \n]
+set broken [dict create \
+    "half of its lines"       [join [lrange $lines 0 [expr {[llength $lines] / 2 - 1}]] \n]\n \
+    "all but its end line"    [join [lrange $lines 0 end-1] \n]\n \
+    "an unknown layer"        [regsub {<< pmos >>} $good {<< nolayer >>}]]
+
+dict for {fault text} $broken {
+    check {$text ne $good} "$cell.mag with $fault differs from the good one"
+    write_text $mag $text
+    set before [snapshot $views]
+    lassign [make_in $copy cells] status stdout stderr
+    set errors [error_lines $stderr]
+    check {$status != 0} "make cells on $cell.mag with $fault exits non-zero"
+    check {[llength $errors] == 1
+           && [string match "error: cells/$cell/$cell.mag: *" [lindex $errors 0]]} \
+        "make cells on $cell.mag with $fault prints one error line naming the file"
+    check {![regexp -line {^cp .*views/lef} $stdout]} \
+        "make cells on $cell.mag with $fault stops before the copy into views/lef"
+    check {[snapshot $views] eq $before} \
+        "make cells on $cell.mag with $fault leaves views unchanged"
+    check {![file exists $lef]} "make cells on $cell.mag with $fault leaves no LEF in build"
+}
+
+# a second run must not take a view left by the first for up to date
+write_text $mag [dict get $broken "half of its lines"]
+set before [snapshot $views]
+make_in $copy cells
+lassign [make_in $copy cells] status stdout stderr
+check {$status != 0 && [snapshot $views] eq $before} \
+    "make cells run twice on a cut layout still fails and leaves views unchanged"
+write_text $mag $good
+
+# ----------------------------------------------------------------------------
+# Missing sources stop make cells before magic
+# ----------------------------------------------------------------------------
+
+set missing [file join $copy cells arc_mx2i_1 arc_mx2i_1.mag]
+set saved [read_text $missing]
+file delete $missing
+set before [snapshot $views]
+lassign [make_in $copy cells] status stdout stderr
+check {$status != 0} "make cells without a layout exits non-zero"
+check {[error_lines $stderr] eq [list "error: cells/arc_mx2i_1/arc_mx2i_1.mag missing"]} \
+    "make cells without a layout prints one error line naming the file"
+check {[snapshot $views] eq $before} "make cells without a layout leaves views unchanged"
+write_text $missing $saved
+
+set script [file join $copy magic build.tcl]
+set saved [read_text $script]
+file delete $script
+lassign [make_in $copy cells] status stdout stderr
+check {$status != 0} "make cells without magic/build.tcl exits non-zero"
+check {[error_lines $stderr] eq [list "error: magic/build.tcl missing"]} \
+    "make cells without magic/build.tcl prints one error line naming the file"
+check {[snapshot $views] eq $before} "make cells without magic/build.tcl leaves views unchanged"
+write_text $script $saved
+
+file delete -force $copy
+finish
