@@ -47,14 +47,12 @@ export POST_SYNTH_TCL = $(FLOW_DIR)/dont_touch.tcl
 # Floorplan and supply
 # ----------------------------------------------------------------------------
 
+# The platform's own pdn.tcl, make_tracks.tcl and core margin, as in a
+# user's block.
 MULT8_UTILIZATION       ?= 72
 export CORE_UTILIZATION  = $(MULT8_UTILIZATION)
 export CORE_ASPECT_RATIO = 1
-MULT8_MARGIN            ?= 10.08
-export CORE_MARGIN       = $(MULT8_MARGIN)
 export PLACE_DENSITY     = 0.78
-export PDN_TCL           = $(FLOW_DIR)/pdn.tcl
-export MAKE_TRACKS       = $(FLOW_DIR)/tracks.tcl
 
 # ----------------------------------------------------------------------------
 # Timing
