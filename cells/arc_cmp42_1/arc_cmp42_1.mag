@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797984526
+timestamp 1797988606
 << nwell >>
 rect -48 350 4656 834
 << nmos >>
@@ -1862,9 +1862,7 @@ rect 1517 268 1856 308
 rect 1896 268 2094 308
 rect 2134 268 2143 308
 rect 116 226 156 268
-rect 116 186 540 226
-rect 580 186 589 226
-rect 859 186 911 268
+rect 859 226 911 268
 rect 2185 226 2225 432
 rect 2351 350 2360 390
 rect 2400 350 2932 390
@@ -1891,13 +1889,17 @@ rect 3582 268 3746 308
 rect 3786 268 3795 308
 rect 3949 268 3964 308
 rect 4004 268 4013 308
+rect 2603 226 2655 268
+rect 116 186 540 226
+rect 580 186 589 226
+rect 632 186 911 226
 rect 953 186 962 226
 rect 1002 186 1452 226
 rect 1492 186 1501 226
 rect 1669 186 1678 226
 rect 1718 186 2168 226
 rect 2208 186 2225 226
-rect 2603 186 2655 268
+rect 2267 186 2655 226
 rect 2697 186 2706 226
 rect 2746 186 3472 226
 rect 3512 186 3521 226
@@ -1963,6 +1965,8 @@ rlabel metal1 864 260 877 316 0 X2
 port 4 nsew signal input
 rlabel metal2 859 186 911 308 0 X2
 port 4 nsew signal input
+rlabel metal2 632 186 859 226 0 X2
+port 4 nsew signal input
 rlabel metal1 2356 340 2360 354 0 X3
 port 5 nsew signal input
 rlabel metal2 2351 350 3234 390 0 X3
@@ -1970,6 +1974,8 @@ port 5 nsew signal input
 rlabel metal1 2608 260 2621 316 0 X4
 port 6 nsew signal input
 rlabel metal2 2603 186 2655 308 0 X4
+port 6 nsew signal input
+rlabel metal2 2267 186 2603 226 0 X4
 port 6 nsew signal input
 rlabel metal1 3660 340 3664 354 0 CI
 port 7 nsew signal input

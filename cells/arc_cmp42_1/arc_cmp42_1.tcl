@@ -153,8 +153,10 @@ proc via2 {x y {m2dir h}} {
 
 # A Metal2 wire on t3 from x FROM to x TO that passes over an input
 # inverter leaves Metal2 there for Metal3 on track HOP, so that the input
-# can take a Via1 at x XV and Metal2 of its own from t2 to t3.
-proc t3_hop {from to xv hop} {
+# can take a Via1 at x XV and Metal2 of its own from t2 to t3. That pad
+# runs on along t2 to x REACH, out of the hop's Metal3, where a router's
+# Via2 finds open Metal3.
+proc t3_hop {from to xv hop reach} {
     global t2 t3
     set in  [expr {$xv - 0.545}]
     set out [expr {$xv + 0.555}]
@@ -165,6 +167,7 @@ proc t3_hop {from to xv hop} {
     m3path $in $t3 $in $hop $out $hop $out $t3
     via $xv $t3 h h
     m2 [expr {$xv - 0.19}] [expr {$t2 - 0.10}] [expr {$xv + 0.07}] [expr {$t3 + 0.10}]
+    m2 $reach [expr {$t2 - 0.10}] [expr {$xv + 0.07}] [expr {$t2 + 0.10}]
 }
 
 # Via1 with a Via2 stacked on it, Metal3 capped left and right. The
@@ -324,7 +327,8 @@ pad_via 20 $t3 -0.04 up
 set pad26 [pad_via 26 $t3 -0.04]
 
 set x2_via [expr {([cx 16] + [px 17]) / 2.0}]
-t3_hop [cx 5] $pad26 $x2_via $t1
+set x2_reach [expr {[cx 10] + 0.36}]
+t3_hop [cx 5] $pad26 $x2_via $t1 $x2_reach
 
 # xa: module 1a strap to the CO gate and the module 1c gates
 set pad9 [pad_via 9 $t5 -0.04]
@@ -364,7 +368,9 @@ via [cx 45] $t3
 pad_via 55 $t3 -0.04 up
 set pad61 [pad_via 61 $t3 -0.04]
 set x4_via [expr {([cx 51] + [px 52]) / 2.0}]
-t3_hop [cx 45] $pad61 $x4_via $t5
+set rise_xbn [expr {$pad41 + 0.145 + 0.31}]
+set x4_reach [expr {$rise_xbn + 0.31}]
+t3_hop [cx 45] $pad61 $x4_via $t5 $x4_reach
 
 # xd and xdn: module 1c over module 1b, xd on Metal3 along t7 and xdn on
 # Metal2 along t7, then down to t6 and t5 once the module 1b strap of xbn
@@ -388,7 +394,6 @@ m3path [cx 37] $t1 [cx 62] $t1
 m1h $t6 [px 57] [cx 62]
 
 # xbn: module 1c ends, up to t5 past the last xan via, module 1b strap
-set rise_xbn [expr {$pad41 + 0.145 + 0.31}]
 n_stub 32 $t2
 n_stub 43 $t2
 via [cx 56] $t5
@@ -466,10 +471,12 @@ pin X1 [expr {$pad4 - 0.105}]   [expr {$t4 - 0.145}] [expr {[px 4] + 0.08}]  [ex
 pin_also X1 metal2 [expr {$pad4 - 0.145}] [expr {$t4 - 0.10}] [expr {$pad28 + 0.145}] [expr {$t4 + 0.10}]
 pin X2 [expr {[cx 16] - 0.08}]  [expr {$t3 - 0.14}]  [expr {[px 17] + 0.08}] [expr {$t3 + 0.14}]
 pin_also X2 metal2 [expr {$x2_via - 0.19}] [expr {$t2 - 0.10}] [expr {$x2_via + 0.07}] [expr {$t3 + 0.10}]
+pin_also X2 metal2 $x2_reach [expr {$t2 - 0.10}] [expr {$x2_via - 0.19}] [expr {$t2 + 0.10}]
 pin X3 [expr {[px 46] - 0.08}]  [expr {$t4 - 0.15}]  [expr {[cx 47] + 0.08}] [expr {$t4 + 0.15}]
 pin_also X3 metal2 [expr {$pad46 - 0.145}] [expr {$t4 - 0.10}] [expr {$pad63 + 0.145}] [expr {$t4 + 0.10}]
 pin X4 [expr {[cx 51] - 0.08}]  [expr {$t3 - 0.14}]  [expr {[px 52] + 0.08}] [expr {$t3 + 0.14}]
 pin_also X4 metal2 [expr {$x4_via - 0.19}] [expr {$t2 - 0.10}] [expr {$x4_via + 0.07}] [expr {$t3 + 0.10}]
+pin_also X4 metal2 $x4_reach [expr {$t2 - 0.10}] [expr {$x4_via - 0.19}] [expr {$t2 + 0.10}]
 pin CI [expr {[px 72] - 0.08}]  [expr {$t4 - 0.15}]  [cx 73]                 [expr {$t4 + 0.23}]
 pin_also CI metal2 [expr {$pad72 - 0.145}] [expr {$t4 - 0.10}] [expr {$drop_ci + 0.10}] [expr {$t4 + 0.10}]
 out_pin CO 0
