@@ -196,3 +196,34 @@ the arithcells architecture.
        the hash move, and tests/test_corners.tcl fails, asking for
        ``make corners``, when a committed ff, sf or fs file no longer
        matches its inputs.
+   * - DR17
+     - arc_cmp42_1 ran Metal2 and Metal3 down to y = 0.11 um. In a user's
+       block built with the platform's ``pdn.tcl``, the via stacks where a
+       TopMetal1 stripe crosses a rail shorted VSS into five of eight
+       compressors and gave 11 kit DRC markers (M2.b, M2.e, M3.b). mult8
+       passed only with its own ring outside the rows.
+     - high
+     - Every shape above Metal1 stays out of the rail bands and 0.24 um
+       clear of them (sections 3 and 8.3). arc_cmp42_1 was redrawn in its
+       48 sites with Metal2 on t1 to t7 and Metal3 on t1, t5 and t7, and
+       mult8 uses the platform's own ``pdn.tcl`` and ``make_tracks.tcl``.
+     - tests/test_rail_bands.py reads every committed LEF and built GDS
+       and fails on the compressor's view of 3046725 and on a shape one
+       grid step inside a band's spacing. mult8's sign-off and the routed
+       check of arithcells pass with the platform's stripes over the rows
+       (cell layouts, section 5.2, and mult8 notes, section 4).
+   * - DR18
+     - With the platform's ``make_tracks.tcl`` the router found no access
+       point on C of compressors placed at other offsets against the
+       0.42 um Metal2 tracks. mult8 had routed only on its own 0.48 by
+       0.42 um tracks.
+     - high
+     - Every pin has an access point at the seven x offsets, eight row
+       positions and four orientations that the platform's tracks and
+       rows allow (section 3). The nc wire of arc_cmp42_1 leaves room for
+       a Via1 on C, and the X2 and X4 pads reach out of their Metal3 hops.
+     - ``make pin-access`` runs OpenROAD's ``pin_access`` on that array
+       of 224 placements a cell and commits ``runs/pin_access.txt``.
+       tests/test_pin_access.tcl fails on a stale or missing report or a
+       listed miss, runs a fixed sample live, and reports C of the
+       compressor's view of 3046725 and S of an old arc_mx2i_1 view.

@@ -92,13 +92,25 @@ inverter and the X1 inverter on one supply column, the CO pass pair,
 module 1 for X1 and X2 with the X2 inverter and buffer, module 1 for
 X1^X2 and X3^X4, the X3 inverter, the X4 inverter and buffer with module 1
 for X3 and X4, the C pass pair, the CI and C inverters on one supply
-column, and the S pass pair and inverter. The inter-block nets run on nine
-Metal2 tracks. A contact column with a contact on one side only carries
-its Metal1 across the row to any track, and two gate contacts rise in
-Metal1 to theirs, so no Metal2 wire crosses another.
+column, and the S pass pair and inverter. The inter-block nets run on
+seven Metal2 tracks, t1 to t7 at y = 0.62 to 3.08 um and 0.41 um apart,
+all clear of the rail bands of section 5.2. Two nets that must pass a Metal2
+wire on their own track take Metal3: xb along t1 under the x4b wire, and
+xd along t7 over the xdn wire. A contact column with a contact on one side
+only carries its Metal1 across the row to any track, and two gate
+contacts rise in Metal1 to theirs, so no Metal2 wire crosses another.
 
-5. Pin access
-=============
+5. Pin access and rail bands
+============================
+
+A cell is placed in blocks that are built with the ORFS platform's own
+``pdn.tcl`` and ``make_tracks.tcl``. Its pins must therefore be reachable
+on the platform's tracks at every placement, and nothing of it above
+Metal1 may meet the via stacks that the platform's stripes drop onto the
+rails.
+
+5.1 Pin access
+--------------
 
 The LEF views are written by ``lef write -pinonly``, so every inner shape
 stands in them as drawn and a pin is exactly the area of its labels. Most
@@ -115,25 +127,48 @@ arc_mx2i_1   S      the select wire from the S inverter to the pass gates
 arc_xnx2_1   A      the A wire to the pass devices and the A inverter
 arc_xnx2_1   B      a pad on its own Via1 in column 20, between the an and bn wires
 arc_cmp42_1  X1     the X1 wire to the module 1 gates
-arc_cmp42_1  X2, X4 a pad on its own Via1, from track t2 to t3, over the inverter
+arc_cmp42_1  X2, X4 a pad on its own Via1, from track t2 to t3 over the inverter
+                    and on along t2 to the left, out of the Metal3 hop
 arc_cmp42_1  X3, CI the wire of the input to its gates
 ============ ====== ============================================================
 
 For B of arc_xnx2_1 the buffer's branch of bn climbs to 2.92 um before it
 crosses column 20, which leaves room for the pad. Over the X2 and X4
-inverters of arc_cmp42_1 the wire on t3 (x1n and x3n) drops to a Metal3
-jog on t0 for 1.1 um, so that the input has t3 to itself. A Magic label
-whose box takes in a via cut is shrunk to a via-free part of the metal, so
-some Metal1 pin shapes are small. The Metal2 of the same pin is the one a
+inverters of arc_cmp42_1 the wire on t3 (x1n and x3n) hops on Metal3 for
+1.1 um, down to t1 over X2 and up to t5 over X4, so that the input has t3
+to itself. The hop's Metal3 walls in the pad on three sides, and in a
+routed mult8 the router shorted X4 to the cell's own x4b and xb wires
+under it, so each pad runs on along t2 past the hop, where a Via2 meets
+open Metal3. The nc wire of arc_cmp42_1 climbs to t3 before the C strap, so
+a Via1 fits on the strap's lower end at any offset. A Magic label whose box
+takes in a via cut is shrunk to a via-free part of the metal, so some
+Metal1 pin shapes are small. The Metal2 of the same pin is the one a
 router uses.
 
-``tests/test_pin_access.tcl`` runs OpenROAD's ``pin_access`` on the
-committed LEF views, two copies of each cell with one in a flipped row,
-and finds an access point on every pin. It reports S of the arc_mx2i_1
-view written before this change. mult8 routes with no violation (mult8
-notes, section 4).
+With the platform's tracks (Metal2 and Metal4 at 0.42 um, Metal1 and
+Metal3 at 0.48 um) a cell sits at one of seven x offsets against the
+Metal2 tracks, because seven sites are eight Metal2 pitches, and at one of
+eight row positions against the Metal3 tracks, because eight rows are 63
+Metal3 pitches. ``make pin-access`` runs OpenROAD's ``pin_access`` on every
+committed LEF view at all seven offsets, eight rows and four orientations
+(R0, MY, MX and R180, 224 placements a cell) and writes
+``runs/pin_access.txt``. ``tests/test_pin_access.tcl`` fails when that
+report is stale against the views, the platform or OpenROAD, or lists a
+miss, and runs a fixed sample of placements live. The view of arc_cmp42_1
+at 3046725 missed C at 128 of 224 placements, R0 and MX at offsets 0, 3, 4
+and 6 and MY and R180 at offsets 1, 2, 4 and 5, in every row.
 
-arc_cmp42_1 runs Metal2 (the xb wire on t0 and a wire on t8) and its
-Metal3 jogs over its own rails. A via stack that a power grid drops onto a
-rail over it shorts those nets to the supply, so a block must feed the
-rails where no such cell lies, as mult8 does from a ring around the rows.
+5.2 Rail bands
+--------------
+
+The platform's stripes drop TopMetal1 to Metal1 via stacks onto every rail
+they cross, with pads on Metal2 to Metal5 0.44 um wide. No shape of a cell
+above Metal1 lies within y = -0.22 to 0.22 um or 3.56 to 4.00 um, nor
+within 0.24 um of them (the Metal2 and Metal3 spacing beside such a pad),
+so every such shape lies between y = 0.46 and 3.32 um. arc_cmp42_1 keeps
+its Metal2 on tracks t1 to t7 and its Metal3 on t1, t5 and t7, in its
+48 sites. ``tests/test_rail_bands.py`` reads every committed LEF (pin and
+obstruction shapes) and every built GDS and fails on a shape above Metal1
+inside a band or its spacing. The view of arc_cmp42_1 at 3046725 fails it
+with 12 shapes, Metal2 and Metal3 down to y = 0.11 um and Metal2 up to
+3.59 um.

@@ -203,11 +203,12 @@ netlist         the generator's, which Yosys only flattens
 project views   ``views/lef/arc_*.lef``, ``build/gds/arc_*.gds`` and the
                 Liberty of ``views/lib`` at the slow, typical and fast
                 corners
-core            72 % utilisation, square, 10.08 um margin
-supply          Metal1 rails fed at both ends from a ring of TopMetal1
-                and TopMetal2, 2.2 um wide and 2.0 um apart, 0.8 um
-                outside the core; the ring is the supply pins
-tracks          0.48 um by 0.42 um on Metal1 to Metal5, the cells' grid
+core            72 % utilisation, square, the platform's 17.5 um margin
+supply          the platform's ``pdn.tcl``: Metal1 rails, a TopMetal1 and
+                TopMetal2 ring, and stripes of both 2.2 um wide at a
+                75.6 um pitch with via stacks onto the rails they cross
+tracks          the platform's ``make_tracks.tcl``: Metal1 and Metal3 at
+                0.48 um, Metal2 and Metal4 at 0.42 um
 repair          slow and fast corners, hold margin 0.05 ns, clock-tree
                 clusters of 8 at most
 tree            dont_touch on every tree instance and every net between
@@ -217,13 +218,18 @@ fill            ``sg13g2_fill_1`` to ``sg13g2_fill_8`` and the flow's
                 metal fill, then ``fill.py``
 =============== ==========================================================
 
-No supply stripe crosses the core. arc_cmp42_1 runs Metal2 and Metal3 over
-its rails, and the via stacks that stripes over the core drop onto the
-rails shorted its xb and xbn nets to the supply in every compressor of an
-earlier run (the lvs item of the routed check). The ring needs 7.2 um
-beside the core. The margin of 10.08 um, a multiple of both track pitches,
-leaves the input and output pins at the die edge clear of the ring's via
-stacks. ``flow/mult8/dont_touch.tcl`` holds the tree as soon as the
+The block is built as a user's block would be, with no supply or track
+file of its own. The platform's stripes drop TopMetal1 to Metal1 via
+stacks onto the rails inside the rows, with pads on Metal2 to Metal5, so
+every project cell keeps its shapes above Metal1 out of its rail bands
+(cell layouts, section 5). The platform's tracks put a cell at any of seven
+x offsets against the Metal2 tracks and eight row positions against the
+Metal3 tracks, so every pin offers an access point at each of them. An
+earlier arc_cmp42_1 that ran Metal2 and Metal3 over its rails shorted its
+xb and xbn nets to VSS under every stripe, and its C had no access point at
+most offsets.
+
+``flow/mult8/dont_touch.tcl`` holds the tree as soon as the
 netlist is read, and it ties the tree's supply pins first, because
 ``global_connect`` skips dont_touch instances. The port budgets of
 ``flow/mult8/constraint.sdc`` count from the registers' mean clock arrival,
@@ -246,18 +252,17 @@ allowed range. The report lists each layer's global density and each
 4.2 Results
 -----------
 
-The figures below are from ``flow/mult8/run.sh netlist flow fill timing``
-on the committed views, 8 cores, 2026-12-22 (4 min 26 s, 14.2 CPU minutes,
-9 s of fill), and from ``signoff run signoff/mult8.toml``, which ended in
-SIGNOFF PASS with 27 checks passed and its figures recorded in
-``runs/signoff.csv``. Pinned to 2 cores with ``taskset``, the flow took
-314 s and the sign-off gave the same figures and passed its record check.
-The size of the block is given in the following table.
+The figures below are from ``make block`` on the committed views, 8 cores
+shared with other jobs, 2026-12-23 (flow 294 s, 25.6 CPU minutes, 7 s of
+fill), and from ``signoff run signoff/mult8.toml --record``, which ended in
+SIGNOFF PASS with 27 checks passed and wrote its figures to
+``runs/signoff.csv``. The size of the block is given in the following
+table.
 
 ==================== ====================================================
 Figure               Value
 ==================== ====================================================
-die                  105.98 um x 105.98 um, 11233 um2
+die                  120.83 um x 120.83 um, 14599 um2
 core                 85.44 um x 83.16 um, 7105 um2
 cell area            5748 um2
 tree and registers   193 cells, untouched (19 arc_cmp42_1, 24 arc_xnx2_1,
@@ -265,21 +270,27 @@ tree and registers   193 cells, untouched (19 arc_cmp42_1, 24 arc_xnx2_1,
                      sg13g2_dfrbpq_1)
 added by the flow    38 sg13g2_buf_1, 9 sg13g2_buf_4 and 7 sg13g2_inv_1
                      for ports, clock tree and hold
-fill cells           227
-wire length          5855 um
+fill cells           234
+wire length          6264 um
+power                0.379 mW (the sign-off's power check)
 ==================== ====================================================
 
-The detailed router ends with no violation. The worst slack at each
-corner, from the timing stage with the project's Liberty beside the kit's
-and the flow's parasitics, is given in the following table. The sign-off's
-own timing, with its extraction, gives 1.357 ns setup and 0.086 ns hold.
+The die is larger than with the earlier ring of the block's own, because
+the platform's ring needs the platform's 17.5 um core margin. The detailed
+router ends with no violation after 28 iterations, against a handful
+before, and pin access on the compressors' many placements takes most of
+the global route step's 8 CPU minutes (cell layouts, section 5.1). The
+worst slack at each corner, from the timing stage with the project's
+Liberty beside the kit's and the flow's parasitics, is given in the
+following table. The sign-off's own timing, with its extraction, gives
+1.607 ns setup and 0.086 ns hold.
 
 =============== ========== =========
 Corner          Setup (ns) Hold (ns)
 =============== ========== =========
-slow_1p08V_125C 1.376      0.127
-typ_1p20V_25C   4.739      0.103
-fast_1p32V_m40C 6.545      0.086
+slow_1p08V_125C 1.630      0.131
+typ_1p20V_25C   4.883      0.105
+fast_1p32V_m40C 6.640      0.087
 =============== ========== =========
 
 The density of each layer over the die after fill, from ``fill.py``'s
@@ -289,18 +300,18 @@ counted under fill.
 ========= ======= ====== ======= =========
 Layer     Drawn % Fill % Total % Rule %
 ========= ======= ====== ======= =========
-Activ     21.66   19.20  40.86   35 to 55
-GatPoly   11.09   9.39   20.47   15 or more
-Metal1    21.80   20.18  41.98   35 to 60
-Metal2    9.05    32.95  42.00   35 to 60
-Metal3    6.28    37.35  43.62   35 to 60
-Metal4    2.67    41.21  43.88   35 to 60
-Metal5    0.55    44.21  44.76   35 to 60
-TopMetal1 7.31    32.72  40.03   25 to 70
-TopMetal2 7.49    29.38  36.87   25 to 70
+Activ     16.66   27.79  44.45   35 to 55
+GatPoly   8.51    14.96  23.47   15 or more
+Metal1    17.89   29.53  47.42   35 to 60
+Metal2    7.35    36.80  44.15   35 to 60
+Metal3    5.69    38.71  44.39   35 to 60
+Metal4    2.23    39.30  41.53   35 to 60
+Metal5    1.25    40.20  41.45   35 to 60
+TopMetal1 18.46   22.60  41.06   25 to 70
+TopMetal2 18.84   21.23  40.07   25 to 70
 ========= ======= ====== ======= =========
 
 The sign-off's drc check ran the kit's main and extra rules with density
 on ``build/mult8/mult8.gds`` and found no marker, and its lvs check
-matched every pin of every instance. The same GDS passes the routed check
-of ``signoff/arithcells.toml``.
+matched every pin of every instance, with the platform's stripes over the
+rows. The same GDS passes the routed check of ``signoff/arithcells.toml``.
