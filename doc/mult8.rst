@@ -277,9 +277,10 @@ power                0.379 mW (the sign-off's power check)
 
 The die is larger than with the earlier ring of the block's own, because
 the platform's ring needs the platform's 17.5 um core margin. The detailed
-router ends with no violation after 28 iterations, against a handful
-before, and pin access on the compressors' many placements takes most of
-the global route step's 8 CPU minutes (cell layouts, section 5.1). The
+router ends with no violation after 28 iterations (15 CPU minutes). Pin
+access on the compressors, each at its own offset against the tracks,
+takes most of the global route step's 7.7 CPU minutes (cell layouts,
+section 5.1). The
 worst slack at each corner, from the timing stage with the project's
 Liberty beside the kit's and the flow's parasitics, is given in the
 following table. The sign-off's own timing, with its extraction, gives
