@@ -85,26 +85,21 @@ write_text $mag $good
 # Missing sources stop make cells before magic
 # ----------------------------------------------------------------------------
 
-set missing [file join $copy cells arc_mx2i_1 arc_mx2i_1.mag]
-set saved [read_text $missing]
-file delete $missing
-set before [snapshot $views]
-lassign [make_in $copy cells] status stdout stderr
-check {$status != 0} "make cells without a layout exits non-zero"
-check {[error_lines $stderr] eq [list "error: cells/arc_mx2i_1/arc_mx2i_1.mag missing"]} \
-    "make cells without a layout prints one error line naming the file"
-check {[snapshot $views] eq $before} "make cells without a layout leaves views unchanged"
-write_text $missing $saved
-
-set script [file join $copy magic build.tcl]
-set saved [read_text $script]
-file delete $script
-lassign [make_in $copy cells] status stdout stderr
-check {$status != 0} "make cells without magic/build.tcl exits non-zero"
-check {[error_lines $stderr] eq [list "error: magic/build.tcl missing"]} \
-    "make cells without magic/build.tcl prints one error line naming the file"
-check {[snapshot $views] eq $before} "make cells without magic/build.tcl leaves views unchanged"
-write_text $script $saved
+foreach {source what} {
+    cells/arc_mx2i_1/arc_mx2i_1.mag "a layout"
+    magic/build.tcl                 "magic/build.tcl"
+} {
+    set path [file join $copy $source]
+    set saved [read_text $path]
+    file delete $path
+    set before [snapshot $views]
+    lassign [make_in $copy cells] status stdout stderr
+    check {$status != 0} "make cells without $what exits non-zero"
+    check {[error_lines $stderr] eq [list "error: $source missing"]} \
+        "make cells without $what prints one error line naming the file"
+    check {[snapshot $views] eq $before} "make cells without $what leaves views unchanged"
+    write_text $path $saved
+}
 
 file delete -force $copy
 finish
