@@ -18,7 +18,7 @@ MISSING    += $(if $(wildcard magic/build.tcl),,magic/build.tcl)
 # one magic per cell, in parallel
 MAKEFLAGS  += --jobs=$(NPROC) --output-sync=target
 
-.PHONY: all cells lib corners verilog block test clean check-sources
+.PHONY: all cells pin-access lib corners verilog block test clean check-sources
 .DEFAULT_GOAL := all
 
 # in order: characterisation reads the extracted netlists, the models the tt Liberty
@@ -50,6 +50,12 @@ cells: $(GDS) $(LEF)
 	@mkdir -p views/lef
 	$(if $(DRAWN),cp $(LEF) views/lef/,@echo "no cell is drawn yet")
 	$(if $(DRAWN),$(SIGNOFF) extract $(CONFIG) $(DRAWN),@true)
+
+# router access over the full placement array, 148 CPU minutes and 19
+# minutes on 8 cores (2026-12-23), so
+# CI checks the committed runs/pin_access.txt against its inputs hash
+pin-access:
+	tclsh tcl/pin_access.tcl
 
 # ----------------------------------------------------------------------------
 # Liberty

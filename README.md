@@ -29,7 +29,14 @@ rows stand as `signoff/pending` says. `tclsh arith.tcl compare CELL KIT`
 sets a cell beside the kit's nearest (`doc/compare.rst`), and `make block`
 writes the 8x8 multiplier, checks all its products in Icarus, and places,
 routes and fills it with OpenROAD-flow-scripts (`doc/mult8.rst`). Sites and areas are the lvs
-check's figures from `signoff run signoff/arithcells.toml` on 2026-12-22.
+check's figures from `signoff run signoff/arithcells.toml` on 2026-12-23.
+
+The cells drop into a block built with the ORFS ihp-sg13g2 platform's own
+`pdn.tcl` and `make_tracks.tcl`, as mult8 is. No cell has a shape above
+Metal1 within 0.24 um of its rails, where the platform's supply stripes
+drop their via stacks, and every signal pin has an access point on the
+platform's tracks at each of the seven x offsets, eight row positions and
+four orientations a placement can take (`doc/layout.rst`, section 5).
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
 The Verilog models in `views/verilog/` are generated from that table by
@@ -43,13 +50,17 @@ The commands below build and test the library from the repository root.
 |-------------|-----------------------------------------------------------------|
 | `make`      | builds every view of every cell                                 |
 | `make block` | writes, checks, places and routes the mult8 block             |
+| `make pin-access` | runs the router's pin access on every view at every placement |
 | `make test` | runs the project's tests, then the sign-off of the library and of mult8 |
 
 `make cells` builds the cells named in `DRAWN` in the Makefile, the cells
 whose layout exists. `make lib` characterises them at tt and ss, and
 `make corners` at ff, sf and fs, whose files are committed. `make` writes everything into `build/` first. It copies
 views into `views/` only once every cell has built, so a failed build leaves
-`views/` as it was.
+`views/` as it was. A layout that Magic cannot read, such as a `.mag` cut
+short, stops the build with one line naming the file.
+`make pin-access` writes `runs/pin_access.txt`, which is committed, and the
+tests fail when it no longer matches the views, the platform or OpenROAD.
 `make clean` removes `build/`.
 
 The command line `tclsh arith.tcl lvs CELL` runs the sign-off extraction for
