@@ -68,7 +68,7 @@ check {[missed_pins $result arc_mx2i_1] eq {A0 A1 S} && [llength [dict get $resu
     "every missed pin of an instance is reported, not only its first"
 
 # arc_cmp42_1 at commit 3046725, whose C has no access point at R0 k 0
-set result [pin_access::pins_without_access [list [file join $cases arc_cmp42_1_3046725.lef]] {{R0 0 0}}]
+set result [pin_access::pins_without_access [list [file join $root tests cases arc_cmp42_1_3046725.lef]] {{R0 0 0}}]
 check {[missed_pins $result arc_cmp42_1] eq {C}} "a pin reachable at some offsets only is reported"
 
 # a missing LEF and one without pins

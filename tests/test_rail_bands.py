@@ -237,7 +237,7 @@ def case_kit_layers():
 
 
 def case_compressor_before_redraw():
-    cells = read_lef(os.path.join(CASES, "arc_cmp42_1_3046725.lef"))
+    cells = read_lef(os.path.join(ROOT, "tests", "cases", "arc_cmp42_1_3046725.lef"))
     found = offences(cells)
     layers = {layer for layer, _, band in found if band == "VSS"}
     lowest = min((box[1] for _, box, _ in found), default=None)
