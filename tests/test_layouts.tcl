@@ -44,8 +44,12 @@ set script [file join $copy cells arc_xor2_1 arc_xor2_1.tcl]
 set fd [open $script]
 set text [read $fd]
 close $fd
-# Metal1 over the X strap's neighbour, 0.05 um from it
-set text [string map [list "exit \[end_cell" "m1 0.42 2.0 0.60 2.4\nexit \[end_cell"] $text]
+# Metal1 0.05 um right of the X strap of column 0. The box is placed by
+# the script's own column and rule values, so it follows a redraw.
+set fault {m1 [expr {[cx 0] + $::rule(m1_width) / 2 + 0.05}] 2.0 \
+    [expr {[cx 0] + $::rule(m1_width) * 1.5 + 0.05}] 2.4}
+set text [string map [list "exit \[end_cell" "$fault\nexit \[end_cell"] $text]
+check {[string first $fault $text] >= 0} "the spacing fault is placed in the script"
 set fd [open $script w]
 puts -nonewline $fd $text
 close $fd
