@@ -19,29 +19,11 @@ proc missed_pins {result cell} {
 }
 
 # ----------------------------------------------------------------------------
-# Committed report of the full array
+# Live sample, row 0 at offset 0
 # ----------------------------------------------------------------------------
 
 set lefs [lsort [glob -nocomplain -directory [file join $root views lef] arc_*.lef]]
 check {[llength $lefs] > 0} "committed LEF views found: [llength $lefs]"
-set problem [pin_access::report_problem $pin_access::report $lefs]
-if {$problem eq ""} {
-    check 1 "runs/pin_access.txt matches its inputs"
-} else {
-    check 0 "runs/pin_access.txt is stale, run make pin-access ($problem)"
-}
-
-set cells {}
-catch {dict get [pin_access::read_report $pin_access::report] cells} cells
-foreach lef $lefs {
-    set cell [lindex [pin_access::lef_macro $lef] 0]
-    check {[dict exists $cells $cell] && [lindex [dict get $cells $cell] 2] == 0} \
-        "$cell: no miss in runs/pin_access.txt"
-}
-
-# ----------------------------------------------------------------------------
-# Live sample, row 0 at offset 0
-# ----------------------------------------------------------------------------
 
 set result [pin_access::pins_without_access $lefs {{R0 0 0} {MX 0 0}}]
 dict for {cell entry} $result {

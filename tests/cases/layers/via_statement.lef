@@ -1,7 +1,9 @@
+# A Via1_XX of the tech LEF placed by a VIA statement, in a cell without a Metal2 budget.
 VERSION 5.7 ;
 MACRO arc_band
   CLASS CORE ;
   ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 3.780 ;
   PIN VDD
     USE POWER ;
     PORT
@@ -16,11 +18,18 @@ MACRO arc_band
         RECT 0.000 -0.220 4.800 0.220 ;
     END
   END VSS
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 1.000 1.210 1.290 ;
+    END
+  END A
   OBS
       LAYER Metal1 ;
-        RECT 1.000 1.000 2.000 2.000 ;
-      LAYER Metal2 ;
-        RECT 1.000 2.000 1.200 3.000 ;
+        RECT 2.000 1.500 3.000 1.800 ;
+      VIA 2.500 1.650 Via1_XX ;
   END
 END arc_band
 END LIBRARY

@@ -1,0 +1,35 @@
+# A Metal2 wire drawn as a PATH, which the reader does not take.
+VERSION 5.7 ;
+MACRO arc_band
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 3.780 ;
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.800 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 1.000 1.210 1.290 ;
+    END
+  END A
+  OBS
+      LAYER Metal2 ;
+        WIDTH 0.200 ;
+        PATH 2.000 1.600 3.000 1.600 ;
+  END
+END arc_band
+END LIBRARY

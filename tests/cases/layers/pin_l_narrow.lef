@@ -1,0 +1,31 @@
+# An L-shaped pin of two RECTs whose arms are each 0.20 um wide, so no landing fits.
+VERSION 5.7 ;
+MACRO arc_band
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 3.780 ;
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.800 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 1.000 1.600 1.200 ;
+        RECT 1.000 1.200 1.200 1.600 ;
+    END
+  END A
+END arc_band
+END LIBRARY

@@ -1,0 +1,30 @@
+# A pin one grid step short of a Via1 landing the other way round (0.29 wide by 0.205 tall).
+VERSION 5.7 ;
+MACRO arc_band
+  CLASS CORE ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 3.780 ;
+  PIN VDD
+    USE POWER ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 3.560 4.800 4.000 ;
+    END
+  END VDD
+  PIN VSS
+    USE GROUND ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 -0.220 4.800 0.220 ;
+    END
+  END VSS
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 1.000 1.290 1.205 ;
+    END
+  END A
+END arc_band
+END LIBRARY
