@@ -443,3 +443,57 @@ proc end_cell {name} {
     }
     return 0
 }
+
+# ----------------------------------------------------------------------------
+# One-cut contacts, poly contacts and poly wires
+# ----------------------------------------------------------------------------
+
+# One diffusion cut of column INDEX on SIDE, its lower edge at y. CAPS h
+# puts the Metal1 end caps left and right, so the metal is only as tall as
+# the cut and a wire can pass 0.18 um above or below it.
+proc one_cut {index side y {caps h}} {
+    global rule
+    set cut [expr {$side eq "n" ? "ndc" : "pdc"}]
+    set x [cx $index]
+    set c [expr {$rule(cont) / 2.0}]
+    paint_um $cut [expr {$x - $c}] $y [expr {$x + $c}] [expr {$y + $rule(cont)}]
+    if {$caps eq "h"} {
+        set e [expr {$c + $rule(m1_cap)}]
+        paint_um metal1 [expr {$x - $e}] $y [expr {$x + $e}] [expr {$y + $rule(cont)}]
+    } else {
+        paint_um metal1 [expr {$x - $c}] [expr {$y - $rule(m1_cap)}] \
+            [expr {$x + $c}] [expr {$y + $rule(cont) + $rule(m1_cap)}]
+    }
+}
+
+# Poly contact centred at x, y, with its pad and Metal1 capped along CAPS
+proc poly_contact {x y {caps v}} {
+    global rule
+    set half [expr {$rule(pad) / 2.0}]
+    set c [expr {$rule(cont) / 2.0}]
+    set e [expr {$c + $rule(m1_cap)}]
+    paint_um poly [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    paint_um pc [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    if {$caps eq "h"} {
+        paint_um metal1 [expr {$x - $e}] [expr {$y - $c}] [expr {$x + $e}] [expr {$y + $c}]
+    } else {
+        paint_um metal1 [expr {$x - $c}] [expr {$y - $e}] [expr {$x + $c}] [expr {$y + $e}]
+    }
+}
+
+# horizontal poly of gate width centred on y
+proc polyh {y x1 x2} {
+    global rule
+    set h [expr {$rule(gate) / 2.0}]
+    paint_um poly [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
+}
+
+# gate poly of column INDEX on one side, run on into the gap to y
+proc gate_to {index side y} {
+    global rule col
+    if {$side eq "n"} {
+        paint_um poly $col($index,x1) $rule(n_bottom) $col($index,x2) $y
+    } else {
+        paint_um poly $col($index,x1) $y $col($index,x2) $rule(p_top)
+    }
+}

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# passpair.tcl   transmission-gate pair cells of ten sites (Magic)
+# passpair.tcl   transmission-gate pair cells on Metal1 (Magic)
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -10,91 +10,185 @@ source [file join [file dirname [info script]] draw.tcl]
 #
 # The inner node NODE takes HIGH when SELECT is high and LOW when it is
 # low, and the output inverter drives X from it. LOW comes from an inverter
-# whose gate is FIRST; HIGH from one whose gate is SECOND. With BUFFERED
-# set, SECOND is LOW itself (a buffer), and its gate is wired to LOW here.
-# arc_xor2_1 and arc_mx2i_1 are this cell with other nets.
+# whose gate is FIRST, HIGH from one whose gate is SECOND. With BUFFERED
+# set, SECOND is LOW itself (a buffer). arc_xor2_1 and arc_mx2i_1 are this
+# cell with other nets.
+#
+# The pass pair's rows are crossed: its left column carries LOW in the
+# nMOS row and HIGH in the pMOS row, its right column the other way round,
+# so both of its gates are whole poly lines. LOW runs to the right under
+# the nMOS row and HIGH over the pMOS row, on one-cut contacts that leave
+# those tracks free. The select complement's gate is split round the
+# select's poly, which crosses the node's strap to the select inverter.
 
 proc pass_pair_cell {name node select low high first second buffered} {
-    global low_track high_track
+    global rule
     set selectn [string tolower $select]n
-    begin_cell $name [list \
+    set columns [list \
         {c X X} \
         [list g $node $node 0.74 1.12] \
         {c VSS VDD} \
         [list g $select $select 0.42 0.64] \
+        {s 0.48} \
         [list c $selectn $selectn] \
         {b} \
-        [list c $low $high] \
-        [list g $selectn $selectn 0.50 0.70] \
-        [list c $node $node] \
+        {s 0.10} \
+        {c ~ ~} \
+        [list g $selectn $selectn.p 0.50 0.70] \
+        {c ~ ~} \
         [list g $select $select 0.50 0.70] \
-        [list c ~ $low] \
+        {c ~ ~} \
         {b n} \
-        [list c $high $high] \
+        [list c $high $high]]
+    if {!$buffered} {
+        lappend columns {s 0.48}
+    }
+    lappend columns \
         [list g $second $second 0.42 0.64] \
         {c VSS VDD} \
         [list g $first $first 0.42 0.64] \
-        [list c $low $low]]
+        [list c $low $low]
+    set sites [begin_cell $name $columns]
 
-    # gap tracks and Metal2 levels
-    set low_track  1.44
-    set high_track 1.96
-    set nlev  0.73
-    set plev1 2.75
-    set plev2 3.16
+    # column indices
+    set out     0
+    set gout    1
+    set gsel    3
+    set seln    5
+    set left    8
+    set gseln   9
+    set mid     10
+    set gpass   11
+    set right   12
+    set hstrap  14
+    set gsecond [expr {$buffered ? 15 : 16}]
+    set gfirst  [expr {$gsecond + 2}]
+    set lstrap  [expr {$gsecond + 3}]
 
-    # gate contacts
-    gate_contact 1  $low_track  both  0.085
-    gate_contact 3  $high_track both -0.085
-    gate_contact 7  $high_track both -0.085
-    gate_contact 9  $high_track both  0.085
-    gate_contact 13 $high_track both  0.085
-    gate_contact 15 $low_track  both -0.085
+    # levels in the gap
+    set y_low  1.20
+    set y_sel  1.595
+    set y_mid  1.99
+    set y_node 2.38
+    set y_jump 1.70
 
-    # output, select, node and both data straps
-    foreach index {0 4 8 12 16} {
+    # ------------------------------------------------------------------------
+    # Pass pair contacts and the tracks over the rows
+    # ------------------------------------------------------------------------
+
+    # low: left nMOS contact, under the nMOS row, up beside the right
+    # column. The track sits 0.18 um over the rail, so its run is held
+    # under the 1 um past which M1.e asks for 0.22.
+    set x_rise [expr {[cx $right] - 0.12}]
+    one_cut $left n 0.75
+    one_cut $right p 2.67
+    m1 [cx $left] 0.40 [expr {[cx $left] + 0.16}] 0.91
+    m1 [cx $left] 0.40 [expr {$x_rise + 0.08}] 0.56
+    m1v $x_rise 0.40 2.83
+
+    # high: left pMOS contact, over the pMOS row to its strap
+    one_cut $left p 3.07
+    m1h 3.26 [cx $left] [cx $hstrap]
+
+    # node strap on one cut a row
+    one_cut $mid n 0.75
+    one_cut $mid p 2.67
+    m1v [cx $mid] 0.75 2.83
+
+    # ------------------------------------------------------------------------
+    # Select complement: split gate joined in Metal1, fed at its foot
+    # ------------------------------------------------------------------------
+
+    set x_lowpad [expr {[cx $gseln] - 0.14}]
+    set x_midpad [expr {[cx $gseln] - 0.085}]
+    gate_to $gseln n $y_low
+    gate_to $gseln p $y_mid
+    poly_contact $x_lowpad $y_low h
+    poly_contact $x_midpad $y_mid v
+    m1v [expr {[cx $gseln] - 0.12}] [expr {$y_low - 0.08}] [expr {$y_mid + 0.13}]
+
+    strap $seln
+    m1h $y_low [cx $seln] $x_lowpad
+
+    # ------------------------------------------------------------------------
+    # Select: one poly line from the pass gate to the select inverter
+    # ------------------------------------------------------------------------
+
+    polyh $y_sel [cx $gsel] [cx $gpass]
+
+    # ------------------------------------------------------------------------
+    # Node: Metal1 to a pad beside the select complement's strap, a poly
+    # hop under that strap, Metal1 on over the select gate to the output
+    # inverter's gate
+    # ------------------------------------------------------------------------
+
+    set x_hopright [expr {[cx $seln] + 0.34}]
+    set x_hopleft  [expr {[cx $gsel] + 0.395}]
+    m1h $y_node [cx $mid] $x_hopright
+    poly_contact $x_hopright $y_node v
+    polyh $y_node $x_hopleft $x_hopright
+    poly_contact $x_hopleft $y_node v
+
+    set x_outpad [expr {[cx $gout] + 0.115}]
+    set y_outpad 1.70
+    poly_contact $x_outpad $y_outpad v
+    m1h $y_node $x_hopleft [cx 2]
+    m1v [cx 2] $y_outpad $y_node
+    m1h $y_outpad [cx 2] $x_outpad
+
+    # ------------------------------------------------------------------------
+    # Output inverter and data inverters
+    # ------------------------------------------------------------------------
+
+    foreach index [list $out $hstrap $lstrap] {
         strap $index
     }
 
-    # Vias on a pad beside a strap sit 0.04 um further out, clear of it.
-
-    # inner node to the output inverter
-    set x [expr {[px 1] + 0.04}]
-    via $x $low_track
-    m1v $x 1.02 $low_track
-    via [cx 8] $low_track
-    m2h $low_track $x [cx 8]
-
-    # select: inverter and pass gates
-    set x3 [expr {[px 3] - 0.04}]
-    set x9 [expr {[px 9] + 0.04}]
-    via $x3 $high_track
-    via $x9 $high_track
-    m1v $x9 $high_track 2.40
-    m2h $high_track $x3 $x9
-
-    # select wire, for the pin
-    set e [expr {$::rule(via) / 2.0 + $::rule(via_cap)}]
-    set ::select_wire [list [expr {$x3 - $e}] [expr {$high_track - 0.10}] \
-                           [expr {$x9 + $e}] [expr {$high_track + 0.10}]]
-
-    # select complement to the pass gates
-    m1h $high_track [cx 4] [px 7]
-
-    # low data to the pass gates, and to the buffer's gate
+    # low from the right column, by a poly hop under the high strap
+    set x_jump [expr {[cx $right] + 0.14}]
+    poly_contact $x_jump $y_jump v
+    m1 $x_rise [expr {$y_jump - 0.13}] $x_jump [expr {$y_jump + 0.13}]
     if {$buffered} {
-        m1h $high_track [px 13] [cx 16]
+        # the hop ends on the buffer's gate, which meets the low strap
+        polyh $y_jump $x_jump [cx $gsecond]
+        set x_buffer [expr {[cx $gsecond] + 0.085}]
+        poly_contact $x_buffer $y_low v
+        m1h $y_low $x_buffer [cx $lstrap]
+    } else {
+        set x_land [expr {[cx $hstrap] + 0.34}]
+        polyh $y_jump $x_jump $x_land
+        poly_contact $x_land $y_jump v
+        m1h $y_jump $x_land [cx $lstrap]
     }
-    via [cx 6] $nlev
-    m1v [cx 6] 0.46 0.99
-    via [cx 16] $nlev
-    m2h $nlev [cx 6] [cx 16]
-    via [cx 10] $plev2
-    via [cx 16] $plev2
-    m2h $plev2 [cx 10] [cx 16]
 
-    # high data to the pass gates
-    via [cx 6] $plev1
-    via [cx 12] $plev1
-    m2h $plev1 [cx 6] [cx 12]
+    # gate contacts of the data inverters and the output inverter's strap
+    set ::pins [dict create]
+    dict set ::pins X [list [expr {[cx $out] - 0.105}] 0.60 [expr {[cx $out] + 0.105}] 3.20]
+    m1 {*}[dict get $::pins X]
+
+    # select pin over its own gate contact, under the node wire
+    poly_contact [expr {[cx $gsel] + 0.06}] $y_low v
+    dict set ::pins $select [list [expr {[cx $gsel] - 0.48}] 1.05 [expr {[cx $gsel] + 0.30}] 1.39]
+
+    if {$buffered} {
+        set x_first [expr {[cx $gfirst] - 0.085}]
+        poly_contact $x_first 1.96 v
+        dict set ::pins $first [list [expr {[cx $gfirst] - 0.505}] 1.51 [expr {[cx $gfirst] - 0.005}] 2.30]
+    } else {
+        set x_second [expr {[cx $gsecond] + 0.085}]
+        poly_contact $x_second $y_low v
+        dict set ::pins $second [list [expr {[cx $gsecond] - 0.13}] 1.00 [expr {[cx $gsecond] + 0.40}] 1.44]
+        set x_first [expr {[cx $gfirst] - 0.085}]
+        poly_contact $x_first 2.13 v
+        dict set ::pins $first [list [expr {[cx $gfirst] - 0.405}] 1.96 [expr {[cx $gfirst] - 0.005}] 2.45]
+    }
+    return $sites
+}
+
+# Metal1 pins of the cell, as pass_pair_cell left them in ::pins
+proc pass_pair_pins {} {
+    dict for {name box} $::pins {
+        set class [expr {$name eq "X" ? "output" : "input"}]
+        pin $name {*}$box $class
+    }
 }
