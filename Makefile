@@ -75,9 +75,15 @@ EXTRA_LIBS    := $(foreach c,$(EXTRA_CORNERS),build/lib/$(STEM_$c).lib)
 # one rule a job, written from the cell table
 build/char/jobs.mk: $(CHAR_SOURCES) arith.tcl
 	@mkdir -p build/char
-	@tclsh arith.tcl char-jobs $(CELLS) >$@.tmp && mv $@.tmp $@
+	@tclsh arith.tcl char-jobs $(CELLS) >$@.tmp || { rm -f $@.tmp; exit 1; }
+	@mv $@.tmp $@
 
--include build/char/jobs.mk
+# Only the goals that run jobs read the job list. It is a plain include,
+# so a failed writer stops them before any job or char-lib runs.
+CHAR_GOALS := lib corners build/lib/% build/char/%
+ifneq ($(filter $(CHAR_GOALS),$(MAKECMDGOALS)),)
+include build/char/jobs.mk
+endif
 
 define library
 build/lib/$$(STEM_$(1)).lib: $$(foreach c,$$(DRAWN),$$(CHAR_JOBS_$(1)_$$(c)))

@@ -106,8 +106,12 @@ proc verb_char_lib {arguments} {
 
 # the make rules of every job
 proc verb_char_jobs {arguments} {
-    if {[catch {puts -nonewline [arithcells::char::make_rules $arguments]} message]} {
-        arithcells::fail $message
+    if {[catch {
+        set rules [arithcells::char::make_rules $arguments]
+        puts -nonewline $rules
+        flush stdout
+    } message]} {
+        arithcells::fail "job list: [lindex [split $message \n] 0]"
     }
     exit 0
 }

@@ -540,13 +540,93 @@ proc arithcells::char::slowest_states {cell pin states scanned} {
     return [lsort -integer -unique $chosen]
 }
 
+# A job result, checked for every key and number that the cell model
+# reads, so that a damaged file stops here and not in the model.
 proc arithcells::char::read_job {corner cell name} {
     set path [file join [folder $corner $cell $name] result.tcl]
     set text [arithcells::spice::read_file $path]
+    set label [file join build char $corner $cell $name result.tcl]
     if {[catch {dict size $text}] || ![dict exists $text kind]} {
-        error "[file join build char $corner $cell $name result.tcl] is garbled"
+        error "$label is garbled"
+    }
+    foreach key {runs simulated cpu} {
+        measured [field $text $key $label] $label $key
+    }
+    set kind [dict get $text kind]
+    switch -- $kind {
+        leakage {
+            set currents [field $text currents $label]
+            foreach vector [vectors [arithcells::cell $cell inputs]] {
+                set bits [join [dict values $vector] {}]
+                measured [field $currents $bits $label] $label "current $bits"
+            }
+        }
+        sweep {
+            check_sweep $cell $text $label
+        }
+        pin {
+            foreach sweep [field $text sweeps $label] {
+                check_sweep $cell $sweep $label
+            }
+        }
+        default {
+            error "$label is garbled: unknown kind '$kind'"
+        }
     }
     return $text
+}
+
+# value under KEYS in a dict, or a garbled LABEL
+proc arithcells::char::field {value keys label} {
+    if {[catch {dict get $value {*}$keys} found]} {
+        error "$label is garbled: no $keys"
+    }
+    return $found
+}
+
+# a finite number, or a garbled LABEL
+proc arithcells::char::measured {value label what} {
+    if {![string is double -strict $value]
+            || [catch {expr {abs(double($value)) < 1e300}} bounded] || !$bounded} {
+        error "$label is garbled: $what '$value' is not a finite number"
+    }
+    return $value
+}
+
+# a sweep's pin and state, and both edges at every grid point
+proc arithcells::char::check_sweep {cell sweep label} {
+    variable slews
+    variable loads
+    set inputs [arithcells::cell $cell inputs]
+    set pin [field $sweep pin $label]
+    set state [field $sweep state $label]
+    set others [lsearch -all -inline -not -exact $inputs $pin]
+    if {$pin ni $inputs || [catch {lsort [dict keys $state]} sides]
+            || $sides ne [lsort $others]} {
+        error "$label is garbled: pin '$pin' and state '$state' are not of $cell"
+    }
+    for {set i 0} {$i < [llength $slews]} {incr i} {
+        for {set j 0} {$j < [llength $loads]} {incr j} {
+            foreach direction {rise fall} {
+                set edge [field $sweep [list points $i,$j $direction] $label]
+                foreach key {energy pin_charge window} {
+                    measured [field $edge $key $label] $label "$direction $key at $i,$j"
+                }
+                set outputs [field $edge outputs $label]
+                if {[catch {dict size $outputs}]} {
+                    error "$label is garbled: outputs at $i,$j $direction"
+                }
+                dict for {output figures} $outputs {
+                    foreach key {delay slew} {
+                        measured [field $figures $key $label] $label "$output $key at $i,$j"
+                    }
+                    if {[field $figures direction $label] ni {rise fall}} {
+                        error "$label is garbled: $output at $i,$j has no edge direction"
+                    }
+                }
+            }
+        }
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -909,8 +989,20 @@ proc arithcells::char::write_library {corner path cells} {
     arithcells::spice::write_file [file join $folder cost.[file rootname [file tail $path]].txt] [join $lines \n]\n
 }
 
-# Make rules for every job of CELLS at every corner.
+# Make rules for every job of CELLS at every corner, checked before they
+# are handed to make.
 proc arithcells::char::make_rules {cells} {
+    if {[llength $cells] == 0} {
+        error "no cells"
+    }
+    foreach cell $cells {
+        if {$cell ni [arithcells::cells]} {
+            error "unknown cell $cell"
+        }
+        if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+            error "$cell listed twice"
+        }
+    }
     set rules {}
     set depends {$(CHAR_SOURCES)}
     foreach corner [arithcells::spice::corner_names] {
@@ -920,13 +1012,135 @@ proc arithcells::char::make_rules {cells} {
                 set name [lindex $entry 0]
                 set target build/char/$corner/$cell/$name/result.tcl
                 lappend targets $target
-                lappend rules "$target: build/extracted/$cell.spice $depends" \
-                    "\t@tclsh arith.tcl char-job $corner $cell $name" ""
+                lappend rules "$target: build/extracted/$cell.spice $depends"
+                lappend rules "\t@tclsh arith.tcl char-job $corner $cell $name"
+                lappend rules ""
             }
-            lappend rules "CHAR_JOBS_${corner}_$cell := [join $targets { }]" "" \
-                "build/char/$corner/$cell.lib: \$(CHAR_JOBS_${corner}_$cell)" \
-                "\ttclsh arith.tcl char-lib $corner \$@ $cell" ""
+            lappend rules "CHAR_JOBS_${corner}_$cell := [join $targets { }]" ""
+            lappend rules "build/char/$corner/$cell.lib: \$(CHAR_JOBS_${corner}_$cell)"
+            lappend rules "\ttclsh arith.tcl char-lib $corner \$@ $cell" ""
         }
     }
-    return [join $rules \n]\n
+    set text [join $rules \n]\n
+    check_rules $text $cells
+    return $text
+}
+
+# ----------------------------------------------------------------------------
+# Job list check
+# ----------------------------------------------------------------------------
+
+# Reads a job list the way make does: a rule line, its recipe lines after
+# a tab, variable lines and blank lines. Returns a dict of rules (target
+# to prerequisites and recipe), variables and stray lines.
+proc arithcells::char::parse_rules {text} {
+    set rules [dict create]
+    set variables [dict create]
+    set stray {}
+    set target ""
+    set number 0
+    foreach line [split [string trimright $text \n] \n] {
+        incr number
+        if {[string index $line 0] eq "\t"} {
+            if {$target eq ""} {
+                lappend stray [list $number $line]
+            } else {
+                set recipe [dict get $rules $target recipe]
+                lappend recipe [string range $line 1 end]
+                dict set rules $target recipe $recipe
+            }
+            continue
+        }
+        set target ""
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^([A-Za-z0-9_]+) := (.*)$} $line -> variable value]} {
+            dict set variables $variable $value
+        } elseif {[regexp {^(\S+): (.*)$} $line -> target needs]} {
+            if {[dict exists $rules $target]} {
+                error "line $number: second rule for $target"
+            }
+            dict set rules $target [dict create needs $needs recipe {}]
+        } else {
+            lappend stray [list $number $line]
+        }
+    }
+    return [dict create rules $rules variables $variables stray $stray]
+}
+
+# Every cell of CELLS must have a leakage job and a job for each input at
+# every corner, each with its target, its netlist as prerequisite and one
+# recipe line, the jobs variable must list exactly those targets, and no
+# line may be left over.
+proc arithcells::char::check_rules {text cells} {
+    set parsed [parse_rules $text]
+    set rules [dict get $parsed rules]
+    set variables [dict get $parsed variables]
+
+    # the jobs that a cell model reads
+    set names [dict create]
+    foreach cell $cells {
+        set jobs [jobs $cell]
+        if {[lsearch -exact -index 0 $jobs leakage] < 0} {
+            error "$cell has no leakage job"
+        }
+        foreach pin [arithcells::cell $cell inputs] {
+            if {[lsearch -exact -index 1 $jobs $pin] < 0} {
+                error "$cell has no job for input $pin"
+            }
+        }
+        dict set names $cell [lmap entry $jobs {lindex $entry 0}]
+    }
+
+    set used {}
+    foreach corner [arithcells::spice::corner_names] {
+        foreach cell $cells {
+            set targets {}
+            foreach name [dict get $names $cell] {
+                set target build/char/$corner/$cell/$name/result.tcl
+                set label "$corner $cell job $name"
+                if {![dict exists $rules $target]} {
+                    error "$label has no target line"
+                }
+                set rule [dict get $rules $target]
+                if {"build/extracted/$cell.spice" ni [dict get $rule needs]} {
+                    error "$label does not depend on build/extracted/$cell.spice"
+                }
+                if {[dict get $rule recipe] ne [list "@tclsh arith.tcl char-job $corner $cell $name"]} {
+                    error "$label has no recipe of its own"
+                }
+                lappend targets $target
+                lappend used $target
+            }
+
+            # jobs variable and cell library
+            set variable CHAR_JOBS_${corner}_$cell
+            if {![dict exists $variables $variable]} {
+                error "$corner $cell has no $variable"
+            }
+            if {[dict get $variables $variable] ne [join $targets { }]} {
+                error "$variable does not list exactly the jobs of $cell at $corner"
+            }
+            set library build/char/$corner/$cell.lib
+            if {![dict exists $rules $library]
+                    || [dict get $rules $library needs] ne "\$($variable)"
+                    || [llength [dict get $rules $library recipe]] != 1} {
+                error "$corner $cell has no rule for $library"
+            }
+            lappend used $library
+        }
+    }
+
+    # leftovers
+    set stray [dict get $parsed stray]
+    if {[llength $stray] > 0} {
+        lassign [lindex $stray 0] number line
+        error "line $number is not part of a rule: [string trim $line]"
+    }
+    foreach target [dict keys $rules] {
+        if {$target ni $used} {
+            error "rule for $target, which is no job"
+        }
+    }
 }

@@ -186,6 +186,13 @@ proc arithcells::liberty::put_table {depth name template rows columns values} {
 # ----------------------------------------------------------------------------
 
 proc arithcells::liberty::write {path library cells} {
+    if {![regexp {^\S+\.lib$} $path]} {
+        set shown [regsub -all {\s+} [string trim $path] { }]
+        if {[string length $shown] > 60} {
+            set shown "[string range $shown 0 56]..."
+        }
+        error "path '$shown' is not a .lib file name"
+    }
     set text [library_text $library $cells]
     set temporary "$path.[pid].tmp"
     if {[catch {
@@ -225,8 +232,11 @@ proc arithcells::liberty::library_text {library cells} {
     if {[regexp {["\\]|\*/} $comment]} {
         error "library comment holds a quote, a backslash or '*/'"
     }
-    if {[catch {llength $cells}]} {
+    if {[catch {llength $cells} count]} {
         error "cells: not a list"
+    }
+    if {$count == 0} {
+        error "cells: no cell"
     }
 
     set context [list slews $slews loads $loads]

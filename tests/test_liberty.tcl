@@ -237,6 +237,32 @@ foreach {label arguments pattern} $bad_cells {
         "$label leaves no file"
 }
 
+# Arguments out of order or of the wrong kind. The run is in the work
+# folder, so that a path taken from the wrong argument lands there.
+set here [pwd]
+cd $work
+set before [lsort [glob -nocomplain -tails -directory $work *]]
+set path [file join $work bad.lib]
+set wrong [list \
+    "path and library swapped"         [list $library $path $cells] {path '*' is not a .lib file name} \
+    "library and cells swapped"        [list $path $cells $library] {library: no name} \
+    "library and one cell swapped"     [list $path [list $xor] $library] {library: not a list of keys and values} \
+    "path and cells swapped"           [list $cells $library $path] {path '*' is not a .lib file name} \
+    "path without .lib"                [list [file join $work bad.txt] $library $cells] {path '*/bad.txt' is not a .lib file name} \
+    "path with a blank"                [list [file join $work "bad one.lib"] $library $cells] {path '*/bad one.lib' is not a .lib file name} \
+    "empty path"                       [list "" $library $cells] {path '' is not a .lib file name} \
+    "no cells"                         [list $path $library {}] {cells: no cell} \
+    "a cell in place of the cell list" [list $path $library $xor] {cell: not a list of keys and values} \
+]
+foreach {label arguments pattern} $wrong {
+    set status [catch {arithcells::liberty::write {*}$arguments} message]
+    check {$status == 1 && [string match $pattern $message] && [line_count $message] == 1} \
+        "$label fails in one line ($message)"
+}
+check {[lsort [glob -nocomplain -tails -directory $work *]] eq $before} \
+    "wrong arguments leave no file"
+cd $here
+
 # a failed write keeps the previous file
 set before [read_text $good]
 catch {arithcells::liberty::write $good $library [list [with_timing $xor 0 sense unate]]}
