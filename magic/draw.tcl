@@ -488,6 +488,13 @@ proc polyh {y x1 x2} {
     paint_um poly [expr {min($x1, $x2)}] [expr {$y - $h}] [expr {max($x1, $x2)}] [expr {$y + $h}]
 }
 
+# vertical poly of gate width centred on x, its ends squared past y1 and y2
+proc polyv {x y1 y2} {
+    global rule
+    set h [expr {$rule(gate) / 2.0}]
+    paint_um poly [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
 # gate poly of column INDEX on one side, run on into the gap to y
 proc gate_to {index side y} {
     global rule col

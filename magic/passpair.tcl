@@ -29,10 +29,9 @@ proc pass_pair_cell {name node select low high first second buffered} {
         [list g $node $node 0.74 1.12] \
         {c VSS VDD} \
         [list g $select $select 0.42 0.64] \
-        {s 0.48} \
         [list c $selectn $selectn] \
         {b} \
-        {s 0.10} \
+        {s 0.20} \
         {c ~ ~} \
         [list g $selectn $selectn.p 0.50 0.70] \
         {c ~ ~} \
@@ -54,14 +53,14 @@ proc pass_pair_cell {name node select low high first second buffered} {
     set out     0
     set gout    1
     set gsel    3
-    set seln    5
-    set left    8
-    set gseln   9
-    set mid     10
-    set gpass   11
-    set right   12
-    set hstrap  14
-    set gsecond [expr {$buffered ? 15 : 16}]
+    set seln    4
+    set left    7
+    set gseln   8
+    set mid     9
+    set gpass   10
+    set right   11
+    set hstrap  13
+    set gsecond [expr {$buffered ? 14 : 15}]
     set gfirst  [expr {$gsecond + 2}]
     set lstrap  [expr {$gsecond + 3}]
 
@@ -107,34 +106,44 @@ proc pass_pair_cell {name node select low high first second buffered} {
     poly_contact $x_midpad $y_mid v
     m1v [expr {[cx $gseln] - 0.12}] [expr {$y_low - 0.08}] [expr {$y_mid + 0.13}]
 
-    strap $seln
-    m1h $y_low [cx $seln] $x_lowpad
+    # The select inverter's output joins its two contacts through a poly
+    # section, which the node's Metal1 crosses, and a Metal1 section,
+    # which the select's poly crosses.
+    set x_snpad [expr {[cx $seln] + 0.14}]
+    set y_snlow  $y_low
+    set y_snhigh 1.88
+    poly_contact $x_snpad $y_snlow h
+    poly_contact $x_snpad $y_snhigh h
+    polyv $x_snpad $y_snlow $y_snhigh
+    m1v [cx $seln] 0.56 [expr {$y_snlow + 0.08}]
+    m1v [cx $seln] [expr {$y_snhigh - 0.08}] 2.72
+    m1h $y_snlow $x_snpad $x_lowpad
 
     # ------------------------------------------------------------------------
-    # Select: one poly line from the pass gate to the select inverter
+    # Select: poly from the pass gate under the node strap, between the
+    # split gate's pads, up past the select complement's pads and over its
+    # Metal1 to the select inverter
     # ------------------------------------------------------------------------
 
-    polyh $y_sel [cx $gsel] [cx $gpass]
+    set y_selhigh 2.275
+    set x_seljog [expr {[cx $seln] + 0.545}]
+    polyh $y_sel $x_seljog [cx $gpass]
+    polyv $x_seljog $y_sel $y_selhigh
+    polyh $y_selhigh [cx $gsel] $x_seljog
 
     # ------------------------------------------------------------------------
-    # Node: Metal1 to a pad beside the select complement's strap, a poly
-    # hop under that strap, Metal1 on over the select gate to the output
-    # inverter's gate
+    # Node: Metal1 over the split gate, down beside the select
+    # complement's pads, across its poly section to the output inverter
     # ------------------------------------------------------------------------
 
-    set x_hopright [expr {[cx $seln] + 0.34}]
-    set x_hopleft  [expr {[cx $gsel] + 0.395}]
-    m1h $y_node [cx $mid] $x_hopright
-    poly_contact $x_hopright $y_node v
-    polyh $y_node $x_hopleft $x_hopright
-    poly_contact $x_hopleft $y_node v
-
-    set x_outpad [expr {[cx $gout] + 0.115}]
-    set y_outpad 1.70
+    set y_nodelow 1.54
+    set x_nodejog [expr {[cx $seln] + 0.55}]
+    set x_outpad  [expr {[cx $gout] + 0.115}]
+    set y_outpad  1.44
+    m1h $y_node [cx $mid] $x_nodejog
+    m1v $x_nodejog $y_nodelow $y_node
+    m1h $y_nodelow $x_outpad $x_nodejog
     poly_contact $x_outpad $y_outpad v
-    m1h $y_node $x_hopleft [cx 2]
-    m1v [cx 2] $y_outpad $y_node
-    m1h $y_outpad [cx 2] $x_outpad
 
     # ------------------------------------------------------------------------
     # Output inverter and data inverters
@@ -166,9 +175,9 @@ proc pass_pair_cell {name node select low high first second buffered} {
     dict set ::pins X [list [expr {[cx $out] - 0.105}] 0.60 [expr {[cx $out] + 0.105}] 3.20]
     m1 {*}[dict get $::pins X]
 
-    # select pin over its own gate contact, under the node wire
-    poly_contact [expr {[cx $gsel] + 0.06}] $y_low v
-    dict set ::pins $select [list [expr {[cx $gsel] - 0.48}] 1.05 [expr {[cx $gsel] + 0.30}] 1.39]
+    # select pin over its own gate contact, above the node wire
+    poly_contact [expr {[cx $gsel] - 0.085}] 1.93 v
+    dict set ::pins $select [list [expr {[cx $gsel] - 0.48}] 1.80 [expr {[cx $gsel] - 0.005}] 2.12]
 
     if {$buffered} {
         set x_first [expr {[cx $gfirst] - 0.085}]
