@@ -39,9 +39,6 @@ proc pass_pair_cell {name node select low high first second buffered} {
         {c ~ ~} \
         {b n} \
         [list c $high $high]]
-    if {!$buffered} {
-        lappend columns {s 0.48}
-    }
     lappend columns \
         [list g $second $second 0.42 0.64] \
         {c VSS VDD} \
@@ -60,7 +57,7 @@ proc pass_pair_cell {name node select low high first second buffered} {
     set gpass   10
     set right   11
     set hstrap  13
-    set gsecond [expr {$buffered ? 14 : 15}]
+    set gsecond 14
     set gfirst  [expr {$gsecond + 2}]
     set lstrap  [expr {$gsecond + 3}]
 
@@ -149,25 +146,34 @@ proc pass_pair_cell {name node select low high first second buffered} {
     # Output inverter and data inverters
     # ------------------------------------------------------------------------
 
-    foreach index [list $out $hstrap $lstrap] {
+    foreach index [list $out $lstrap] {
         strap $index
     }
 
-    # low from the right column, by a poly hop under the high strap
-    set x_jump [expr {[cx $right] + 0.14}]
-    poly_contact $x_jump $y_jump v
-    m1 $x_rise [expr {$y_jump - 0.13}] $x_jump [expr {$y_jump + 0.13}]
     if {$buffered} {
-        # the hop ends on the buffer's gate, which meets the low strap
+        # low from the right column by a poly hop under the high strap to
+        # the buffer's gate, which meets the low strap
+        strap $hstrap
+        set x_jump [expr {[cx $right] + 0.14}]
+        poly_contact $x_jump $y_jump v
+        m1 $x_rise [expr {$y_jump - 0.13}] $x_jump [expr {$y_jump + 0.13}]
         polyh $y_jump $x_jump [cx $gsecond]
         set x_buffer [expr {[cx $gsecond] + 0.085}]
         poly_contact $x_buffer $y_low v
         m1h $y_low $x_buffer [cx $lstrap]
     } else {
-        set x_land [expr {[cx $hstrap] + 0.34}]
-        polyh $y_jump $x_jump $x_land
-        poly_contact $x_land $y_jump v
-        m1h $y_jump $x_land [cx $lstrap]
+        # the high strap's two contacts meet through a poly section, which
+        # low crosses in Metal1 on its way to the low strap
+        set y_cross 1.60
+        set x_hpad [expr {[cx $hstrap] - 0.14}]
+        set y_hlow  1.12
+        set y_hhigh 1.94
+        poly_contact $x_hpad $y_hlow h
+        poly_contact $x_hpad $y_hhigh h
+        polyv $x_hpad $y_hlow $y_hhigh
+        m1v [cx $hstrap] 0.56 [expr {$y_hlow + 0.08}]
+        m1v [cx $hstrap] [expr {$y_hhigh - 0.08}] 2.72
+        m1h $y_cross $x_rise [cx $lstrap]
     }
 
     # gate contacts of the data inverters and the output inverter's strap
@@ -184,12 +190,13 @@ proc pass_pair_cell {name node select low high first second buffered} {
         poly_contact $x_first 1.96 v
         dict set ::pins $first [list [expr {[cx $gfirst] - 0.505}] 1.51 [expr {[cx $gfirst] - 0.005}] 2.30]
     } else {
+        # the second input under low, the first over it
         set x_second [expr {[cx $gsecond] + 0.085}]
-        poly_contact $x_second $y_low v
-        dict set ::pins $second [list [expr {[cx $gsecond] - 0.13}] 1.00 [expr {[cx $gsecond] + 0.40}] 1.44]
+        poly_contact $x_second 1.21 v
+        dict set ::pins $second [list [expr {[cx $gsecond] + 0.005}] 1.00 [expr {[cx $gfirst] - 0.005}] 1.34]
         set x_first [expr {[cx $gfirst] - 0.085}]
-        poly_contact $x_first 2.13 v
-        dict set ::pins $first [list [expr {[cx $gfirst] - 0.405}] 1.96 [expr {[cx $gfirst] - 0.005}] 2.45]
+        poly_contact $x_first 2.35 v
+        dict set ::pins $first [list [expr {[cx $gsecond] + 0.005}] 2.19 [expr {[cx $gfirst] - 0.005}] 2.48]
     }
     return $sites
 }

@@ -1,23 +1,23 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798010510
+timestamp 1798010796
 << nwell >>
-rect -48 350 1200 834
+rect -48 350 1104 834
 << nmos >>
 rect 124 96 150 244
 rect 226 96 252 180
 rect 484 96 510 196
 rect 586 96 612 196
-rect 900 96 926 180
-rect 1002 96 1028 180
+rect 804 96 830 180
+rect 906 96 932 180
 << pmos >>
 rect 124 436 150 660
 rect 226 532 252 660
 rect 484 520 510 660
 rect 586 520 612 660
-rect 900 532 926 660
-rect 1002 532 1028 660
+rect 804 532 830 660
+rect 906 532 932 660
 << ndiff >>
 rect 56 220 124 244
 rect 56 188 70 220
@@ -44,18 +44,18 @@ rect 510 150 532 182
 rect 564 150 586 182
 rect 510 96 586 150
 rect 612 180 680 196
-rect 612 154 900 180
+rect 612 154 804 180
 rect 612 122 750 154
-rect 782 122 900 154
-rect 612 96 900 122
-rect 926 154 1002 180
-rect 926 122 948 154
-rect 980 122 1002 154
-rect 926 96 1002 122
-rect 1028 154 1096 180
-rect 1028 122 1050 154
-rect 1082 122 1096 154
-rect 1028 96 1096 122
+rect 782 122 804 154
+rect 612 96 804 122
+rect 830 154 906 180
+rect 830 122 852 154
+rect 884 122 906 154
+rect 830 96 906 122
+rect 932 154 1000 180
+rect 932 122 954 154
+rect 986 122 1000 154
+rect 932 96 1000 122
 << pdiff >>
 rect 56 632 124 660
 rect 56 600 70 632
@@ -94,27 +94,27 @@ rect 612 566 680 660
 rect 612 534 634 566
 rect 666 534 680 566
 rect 612 520 680 534
-rect 736 646 900 660
+rect 736 646 804 660
 rect 736 614 750 646
-rect 782 614 900 646
-rect 736 578 900 614
+rect 782 614 804 646
+rect 736 578 804 614
 rect 736 546 750 578
-rect 782 546 900 578
-rect 736 532 900 546
-rect 926 646 1002 660
-rect 926 614 948 646
-rect 980 614 1002 646
-rect 926 578 1002 614
-rect 926 546 948 578
-rect 980 546 1002 578
-rect 926 532 1002 546
-rect 1028 646 1096 660
-rect 1028 614 1050 646
-rect 1082 614 1096 646
-rect 1028 578 1096 614
-rect 1028 546 1050 578
-rect 1082 546 1096 578
-rect 1028 532 1096 546
+rect 782 546 804 578
+rect 736 532 804 546
+rect 830 646 906 660
+rect 830 614 852 646
+rect 884 614 906 646
+rect 830 578 906 614
+rect 830 546 852 578
+rect 884 546 906 578
+rect 830 532 906 546
+rect 932 646 1000 660
+rect 932 614 954 646
+rect 986 614 1000 646
+rect 932 578 1000 614
+rect 932 546 954 578
+rect 986 546 1000 578
+rect 932 532 1000 546
 << ndiffc >>
 rect 70 188 102 220
 rect 70 120 102 152
@@ -123,8 +123,8 @@ rect 274 122 306 154
 rect 430 150 462 182
 rect 532 150 564 182
 rect 750 122 782 154
-rect 948 122 980 154
-rect 1050 122 1082 154
+rect 852 122 884 154
+rect 954 122 986 154
 << pdiffc >>
 rect 70 600 102 632
 rect 70 532 102 564
@@ -138,12 +138,12 @@ rect 532 534 564 566
 rect 634 534 666 566
 rect 750 614 782 646
 rect 750 546 782 578
-rect 948 614 980 646
-rect 948 546 980 578
-rect 1050 614 1082 646
-rect 1050 546 1082 578
+rect 852 614 884 646
+rect 852 546 884 578
+rect 954 614 986 646
+rect 954 546 986 578
 << psubdiff >>
-rect 0 16 1152 30
+rect 0 16 1056 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -155,11 +155,10 @@ rect 640 -16 704 16
 rect 736 -16 800 16
 rect 832 -16 896 16
 rect 928 -16 992 16
-rect 1024 -16 1088 16
-rect 1120 -16 1152 16
-rect 0 -30 1152 -16
+rect 1024 -16 1056 16
+rect 0 -30 1056 -16
 << nsubdiff >>
-rect 0 772 1152 786
+rect 0 772 1056 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -171,9 +170,8 @@ rect 640 740 704 772
 rect 736 740 800 772
 rect 832 740 896 772
 rect 928 740 992 772
-rect 1024 740 1088 772
-rect 1120 740 1152 772
-rect 0 726 1152 740
+rect 1024 740 1056 772
+rect 0 726 1056 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -186,7 +184,6 @@ rect 704 -16 736 16
 rect 800 -16 832 16
 rect 896 -16 928 16
 rect 992 -16 1024 16
-rect 1088 -16 1120 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -199,14 +196,13 @@ rect 704 740 736 772
 rect 800 740 832 772
 rect 896 740 928 772
 rect 992 740 1024 772
-rect 1088 740 1120 772
 << poly >>
 rect 124 660 150 696
 rect 226 660 252 696
 rect 484 660 510 696
 rect 586 660 612 696
-rect 900 660 926 696
-rect 1002 660 1028 696
+rect 804 660 830 696
+rect 906 660 932 696
 rect 226 468 252 532
 rect 226 442 412 468
 rect 124 318 150 436
@@ -233,18 +229,11 @@ rect 450 382 464 414
 rect 496 382 510 414
 rect 450 368 510 382
 rect 586 332 612 520
+rect 708 404 768 418
+rect 708 372 722 404
+rect 754 372 768 404
+rect 708 358 768 372
 rect 386 306 612 332
-rect 648 356 708 370
-rect 648 324 662 356
-rect 694 353 708 356
-rect 804 356 864 370
-rect 804 353 818 356
-rect 694 327 818 353
-rect 694 324 708 327
-rect 648 310 708 324
-rect 804 324 818 327
-rect 850 324 864 356
-rect 804 310 864 324
 rect 288 256 348 270
 rect 288 224 302 256
 rect 334 224 348 256
@@ -256,37 +245,42 @@ rect 485 224 510 240
 rect 439 210 510 224
 rect 484 196 510 210
 rect 586 196 612 306
-rect 900 270 926 532
-rect 1002 456 1028 532
-rect 968 442 1028 456
-rect 968 410 982 442
-rect 1014 410 1028 442
-rect 968 396 1028 410
-rect 900 256 960 270
-rect 900 224 914 256
-rect 946 224 960 256
-rect 900 210 960 224
-rect 900 180 926 210
-rect 1002 180 1028 396
+rect 725 254 751 358
+rect 804 272 830 532
+rect 906 500 932 532
+rect 872 486 932 500
+rect 872 454 886 486
+rect 918 454 932 486
+rect 872 440 932 454
+rect 804 258 864 272
+rect 708 240 768 254
+rect 708 208 722 240
+rect 754 208 768 240
+rect 708 194 768 208
+rect 804 226 818 258
+rect 850 226 864 258
+rect 804 212 864 226
+rect 804 180 830 212
+rect 906 180 932 440
 rect 124 60 150 96
 rect 226 60 252 96
 rect 484 60 510 96
 rect 586 60 612 96
-rect 900 60 926 96
-rect 1002 60 1028 96
+rect 804 60 830 96
+rect 906 60 932 96
 << polycont >>
 rect 206 370 238 402
 rect 144 272 176 304
 rect 302 360 334 392
 rect 464 382 496 414
-rect 662 324 694 356
-rect 818 324 850 356
+rect 722 372 754 404
 rect 302 224 334 256
 rect 453 224 485 256
-rect 982 410 1014 442
-rect 914 224 946 256
+rect 886 454 918 486
+rect 722 208 754 240
+rect 818 226 850 258
 << metal1 >>
-rect 0 772 1152 800
+rect 0 772 1056 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -298,9 +292,8 @@ rect 640 740 704 772
 rect 736 740 800 772
 rect 832 740 896 772
 rect 928 740 992 772
-rect 1024 740 1088 772
-rect 1120 740 1152 772
-rect 0 712 1152 740
+rect 1024 740 1056 772
+rect 0 712 1056 740
 rect 172 646 204 712
 rect 70 640 102 642
 rect 65 632 107 640
@@ -355,41 +348,40 @@ rect 70 110 102 120
 rect 172 44 204 122
 rect 274 154 306 224
 rect 532 182 564 460
-rect 610 366 642 534
-rect 610 356 694 366
-rect 610 324 662 356
-rect 610 314 694 324
+rect 610 336 642 534
+rect 750 404 782 546
+rect 852 646 884 712
+rect 852 578 884 614
+rect 852 536 884 546
+rect 954 646 986 656
+rect 954 578 986 614
+rect 818 486 918 496
+rect 818 454 886 486
+rect 818 438 918 454
+rect 712 372 722 404
+rect 754 372 782 404
+rect 954 336 986 546
+rect 610 304 986 336
 rect 420 150 430 182
 rect 462 150 478 182
 rect 522 150 532 182
 rect 564 150 574 182
 rect 274 112 306 122
 rect 446 112 478 150
-rect 610 112 642 314
-rect 750 154 782 546
-rect 948 646 980 712
-rect 948 578 980 614
-rect 948 536 980 546
-rect 1050 646 1082 656
-rect 1050 578 1082 614
-rect 934 442 1014 490
-rect 934 410 982 442
-rect 934 392 1014 410
-rect 818 356 850 366
-rect 1050 356 1082 546
-rect 850 324 1082 356
-rect 818 314 850 324
-rect 887 256 993 288
-rect 887 224 914 256
-rect 946 224 993 256
-rect 887 200 993 224
+rect 610 112 642 304
+rect 818 258 918 268
+rect 712 208 722 240
+rect 754 208 782 240
+rect 750 154 782 208
+rect 850 226 918 258
+rect 818 200 918 226
 rect 750 112 782 122
-rect 948 154 980 164
+rect 852 154 884 164
 rect 446 80 642 112
-rect 948 44 980 122
-rect 1050 154 1082 324
-rect 1050 112 1082 122
-rect 0 16 1152 44
+rect 852 44 884 122
+rect 954 154 986 304
+rect 954 112 986 122
+rect 0 16 1056 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -401,25 +393,24 @@ rect 640 -16 704 16
 rect 736 -16 800 16
 rect 832 -16 896 16
 rect 928 -16 992 16
-rect 1024 -16 1088 16
-rect 1120 -16 1152 16
-rect 0 -44 1152 -16
+rect 1024 -16 1056 16
+rect 0 -44 1056 -16
 << labels >>
-rlabel metal1 0 712 1152 800 0 VDD
+rlabel metal1 0 712 1056 800 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -44 1152 44 0 VSS
+rlabel metal1 0 -44 1056 44 0 VSS
 port 2 nsew ground bidirectional
 rlabel metal1 65 120 107 640 0 X
 port 3 nsew signal output
 rlabel metal1 143 360 238 424 0 S
 port 4 nsew signal input
-rlabel metal1 887 200 993 288 0 A1
+rlabel metal1 818 200 918 268 0 A1
 port 5 nsew signal input
-rlabel metal1 934 392 1014 490 0 A0
+rlabel metal1 818 438 918 496 0 A0
 port 6 nsew signal input
 << properties >>
-string MASKHINTS_PSD -14 352 1166 720
-string FIXED_BBOX 0 0 1152 756
+string MASKHINTS_PSD -14 352 1070 720
+string FIXED_BBOX 0 0 1056 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y

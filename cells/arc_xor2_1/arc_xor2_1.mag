@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798010509
+timestamp 1798010796
 << nwell >>
 rect -48 350 1104 834
 << nmos >>
