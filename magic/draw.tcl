@@ -495,6 +495,20 @@ proc polyv {x y1 y2} {
     paint_um poly [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
 
+# Strap of contact column INDEX broken by a poly section: Metal1 from each
+# row's contact to its own poly contact at x + DX, poly between the two, so
+# a Metal1 wire can cross the column between Y1 and Y2.
+proc poly_strap {index dx y1 y2} {
+    global col
+    set x [expr {[cx $index] + $dx}]
+    poly_contact $x $y1 h
+    poly_contact $x $y2 h
+    polyv $x $y1 $y2
+    m1v [cx $index] $col($index,n,y1) [expr {$y1 + 0.08}]
+    m1v [cx $index] [expr {$y2 - 0.08}] $col($index,p,y2)
+    return $x
+}
+
 # gate poly of column INDEX on one side, run on into the gap to y
 proc gate_to {index side y} {
     global rule col

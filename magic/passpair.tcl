@@ -106,15 +106,8 @@ proc pass_pair_cell {name node select low high first second buffered} {
     # The select inverter's output joins its two contacts through a poly
     # section, which the node's Metal1 crosses, and a Metal1 section,
     # which the select's poly crosses.
-    set x_snpad [expr {[cx $seln] + 0.14}]
-    set y_snlow  $y_low
-    set y_snhigh 1.88
-    poly_contact $x_snpad $y_snlow h
-    poly_contact $x_snpad $y_snhigh h
-    polyv $x_snpad $y_snlow $y_snhigh
-    m1v [cx $seln] 0.56 [expr {$y_snlow + 0.08}]
-    m1v [cx $seln] [expr {$y_snhigh - 0.08}] 2.72
-    m1h $y_snlow $x_snpad $x_lowpad
+    set x_snpad [poly_strap $seln 0.14 $y_low 1.88]
+    m1h $y_low $x_snpad $x_lowpad
 
     # ------------------------------------------------------------------------
     # Select: poly from the pass gate under the node strap, between the
@@ -164,16 +157,8 @@ proc pass_pair_cell {name node select low high first second buffered} {
     } else {
         # the high strap's two contacts meet through a poly section, which
         # low crosses in Metal1 on its way to the low strap
-        set y_cross 1.60
-        set x_hpad [expr {[cx $hstrap] - 0.14}]
-        set y_hlow  1.12
-        set y_hhigh 1.94
-        poly_contact $x_hpad $y_hlow h
-        poly_contact $x_hpad $y_hhigh h
-        polyv $x_hpad $y_hlow $y_hhigh
-        m1v [cx $hstrap] 0.56 [expr {$y_hlow + 0.08}]
-        m1v [cx $hstrap] [expr {$y_hhigh - 0.08}] 2.72
-        m1h $y_cross $x_rise [cx $lstrap]
+        poly_strap $hstrap -0.14 1.12 1.94
+        m1h 1.60 $x_rise [cx $lstrap]
     }
 
     # gate contacts of the data inverters and the output inverter's strap

@@ -76,3 +76,19 @@ proc write_text {path text} {
     puts -nonewline $fd $text
     close $fd
 }
+
+# first group whose keys hold the given values, or {}
+proc find_group {groups args} {
+    foreach group $groups {
+        set match 1
+        foreach {key value} $args {
+            if {[dict get $group $key] ne $value} {
+                set match 0
+            }
+        }
+        if {$match} {
+            return $group
+        }
+    }
+    return {}
+}

@@ -23,21 +23,6 @@ proc same_numbers {left right} {
     return 1
 }
 
-proc find_group {groups args} {
-    foreach group $groups {
-        set match 1
-        foreach {key value} $args {
-            if {[dict get $group $key] ne $value} {
-                set match 0
-            }
-        }
-        if {$match} {
-            return $group
-        }
-    }
-    return {}
-}
-
 # ----------------------------------------------------------------------------
 # Round trip
 # ----------------------------------------------------------------------------

@@ -51,21 +51,6 @@ proc near_lists {left right} {
     return 1
 }
 
-proc find_group {groups args} {
-    foreach group $groups {
-        set match 1
-        foreach {key value} $args {
-            if {[dict get $group $key] ne $value} {
-                set match 0
-            }
-        }
-        if {$match} {
-            return $group
-        }
-    }
-    return {}
-}
-
 # ----------------------------------------------------------------------------
 # Expected tables, from the fixed results alone
 # ----------------------------------------------------------------------------
