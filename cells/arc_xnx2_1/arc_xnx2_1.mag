@@ -1,193 +1,205 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797975101
+timestamp 1798015728
 << nwell >>
-rect -48 350 1488 834
+rect -48 350 1776 834
 << nmos >>
-rect 118 96 144 244
-rect 220 96 246 244
-rect 486 96 512 196
-rect 588 96 614 196
-rect 724 96 750 196
-rect 874 96 900 196
-rect 976 96 1002 180
-rect 1194 96 1220 180
-rect 1296 96 1322 180
+rect 99 96 125 180
+rect 201 96 227 180
+rect 419 96 445 180
+rect 663 96 689 196
+rect 765 96 791 196
+rect 881 96 907 196
+rect 983 96 1009 196
+rect 1501 96 1527 244
+rect 1603 96 1629 244
 << pmos >>
-rect 118 436 144 660
-rect 220 436 246 660
-rect 588 600 614 660
-rect 724 600 750 660
-rect 976 532 1002 660
-rect 1194 532 1220 660
-rect 1296 532 1322 660
+rect 99 532 125 660
+rect 201 532 227 660
+rect 419 532 445 660
+rect 1085 600 1111 660
+rect 1187 600 1213 660
+rect 1501 436 1527 660
+rect 1603 436 1629 660
 << ndiff >>
-rect 50 220 118 244
-rect 50 188 64 220
-rect 96 188 118 220
-rect 50 152 118 188
-rect 50 120 64 152
-rect 96 120 118 152
-rect 50 96 118 120
-rect 144 186 220 244
-rect 144 154 166 186
-rect 198 154 220 186
-rect 144 96 220 154
-rect 246 220 314 244
-rect 246 188 268 220
-rect 300 188 314 220
-rect 246 152 314 188
-rect 246 120 268 152
-rect 300 120 314 152
-rect 246 96 314 120
-rect 370 162 486 196
-rect 370 130 384 162
-rect 416 130 486 162
-rect 370 96 486 130
-rect 512 162 588 196
-rect 512 130 534 162
-rect 566 130 588 162
-rect 512 96 588 130
-rect 614 162 724 196
-rect 614 130 653 162
-rect 685 130 724 162
-rect 614 96 724 130
-rect 750 162 874 196
-rect 750 130 772 162
-rect 804 130 874 162
-rect 750 96 874 130
-rect 900 180 946 196
-rect 900 154 976 180
-rect 900 122 922 154
-rect 954 122 976 154
-rect 900 96 976 122
-rect 1002 154 1070 180
-rect 1002 122 1024 154
-rect 1056 122 1070 154
-rect 1002 96 1070 122
-rect 1126 154 1194 180
-rect 1126 122 1140 154
-rect 1172 122 1194 154
-rect 1126 96 1194 122
-rect 1220 154 1296 180
-rect 1220 122 1242 154
-rect 1274 122 1296 154
-rect 1220 96 1296 122
-rect 1322 154 1390 180
-rect 1322 122 1344 154
-rect 1376 122 1390 154
-rect 1322 96 1390 122
+rect 1337 220 1501 244
+rect 31 154 99 180
+rect 31 122 45 154
+rect 77 122 99 154
+rect 31 96 99 122
+rect 125 154 201 180
+rect 125 122 147 154
+rect 179 122 201 154
+rect 125 96 201 122
+rect 227 154 295 180
+rect 227 122 249 154
+rect 281 122 295 154
+rect 227 96 295 122
+rect 351 154 419 180
+rect 351 122 365 154
+rect 397 122 419 154
+rect 351 96 419 122
+rect 445 154 513 180
+rect 445 122 467 154
+rect 499 122 513 154
+rect 445 96 513 122
+rect 595 162 663 196
+rect 595 130 609 162
+rect 641 130 663 162
+rect 595 96 663 130
+rect 689 162 765 196
+rect 689 130 711 162
+rect 743 130 765 162
+rect 689 96 765 130
+rect 791 162 881 196
+rect 791 130 827 162
+rect 859 130 881 162
+rect 791 96 881 130
+rect 907 162 983 196
+rect 907 130 929 162
+rect 961 130 983 162
+rect 907 96 983 130
+rect 1009 162 1077 196
+rect 1009 130 1031 162
+rect 1063 130 1077 162
+rect 1009 96 1077 130
+rect 1337 188 1351 220
+rect 1383 188 1501 220
+rect 1337 152 1501 188
+rect 1337 120 1351 152
+rect 1383 120 1501 152
+rect 1337 96 1501 120
+rect 1527 220 1603 244
+rect 1527 188 1549 220
+rect 1581 188 1603 220
+rect 1527 152 1603 188
+rect 1527 120 1549 152
+rect 1581 120 1603 152
+rect 1527 96 1603 120
+rect 1629 220 1697 244
+rect 1629 188 1651 220
+rect 1683 188 1697 220
+rect 1629 152 1697 188
+rect 1629 120 1651 152
+rect 1683 120 1697 152
+rect 1629 96 1697 120
 << pdiff >>
-rect 50 632 118 660
-rect 50 600 64 632
-rect 96 600 118 632
-rect 50 564 118 600
-rect 50 532 64 564
-rect 96 532 118 564
-rect 50 496 118 532
-rect 50 464 64 496
-rect 96 464 118 496
-rect 50 436 118 464
-rect 144 564 220 660
-rect 144 532 166 564
-rect 198 532 220 564
-rect 144 436 220 532
-rect 246 632 314 660
-rect 246 600 268 632
-rect 300 600 314 632
-rect 520 646 588 660
-rect 520 614 534 646
-rect 566 614 588 646
-rect 520 600 588 614
-rect 614 646 724 660
-rect 614 614 653 646
-rect 685 614 724 646
-rect 614 600 724 614
-rect 750 646 818 660
-rect 750 614 772 646
-rect 804 614 818 646
-rect 750 600 818 614
-rect 908 646 976 660
-rect 908 614 922 646
-rect 954 614 976 646
-rect 246 564 314 600
-rect 246 532 268 564
-rect 300 532 314 564
-rect 246 496 314 532
-rect 246 464 268 496
-rect 300 464 314 496
-rect 246 436 314 464
-rect 908 578 976 614
-rect 908 546 922 578
-rect 954 546 976 578
-rect 908 532 976 546
-rect 1002 646 1070 660
-rect 1002 614 1024 646
-rect 1056 614 1070 646
-rect 1002 578 1070 614
-rect 1002 546 1024 578
-rect 1056 546 1070 578
-rect 1002 532 1070 546
-rect 1126 646 1194 660
-rect 1126 614 1140 646
-rect 1172 614 1194 646
-rect 1126 578 1194 614
-rect 1126 546 1140 578
-rect 1172 546 1194 578
-rect 1126 532 1194 546
-rect 1220 646 1296 660
-rect 1220 614 1242 646
-rect 1274 614 1296 646
-rect 1220 578 1296 614
-rect 1220 546 1242 578
-rect 1274 546 1296 578
-rect 1220 532 1296 546
-rect 1322 646 1390 660
-rect 1322 614 1344 646
-rect 1376 614 1390 646
-rect 1322 578 1390 614
-rect 1322 546 1344 578
-rect 1376 546 1390 578
-rect 1322 532 1390 546
+rect 31 646 99 660
+rect 31 614 45 646
+rect 77 614 99 646
+rect 31 578 99 614
+rect 31 546 45 578
+rect 77 546 99 578
+rect 31 532 99 546
+rect 125 646 201 660
+rect 125 614 147 646
+rect 179 614 201 646
+rect 125 578 201 614
+rect 125 546 147 578
+rect 179 546 201 578
+rect 125 532 201 546
+rect 227 646 295 660
+rect 227 614 249 646
+rect 281 614 295 646
+rect 227 578 295 614
+rect 227 546 249 578
+rect 281 546 295 578
+rect 227 532 295 546
+rect 351 612 419 660
+rect 351 580 365 612
+rect 397 580 419 612
+rect 351 532 419 580
+rect 445 646 513 660
+rect 445 614 467 646
+rect 499 614 513 646
+rect 445 578 513 614
+rect 1017 646 1085 660
+rect 1017 614 1031 646
+rect 1063 614 1085 646
+rect 1017 600 1085 614
+rect 1111 646 1187 660
+rect 1111 614 1133 646
+rect 1165 614 1187 646
+rect 1111 600 1187 614
+rect 1213 646 1281 660
+rect 1213 614 1235 646
+rect 1267 614 1281 646
+rect 1213 600 1281 614
+rect 1337 632 1501 660
+rect 1337 600 1351 632
+rect 1383 600 1501 632
+rect 445 546 467 578
+rect 499 546 513 578
+rect 445 532 513 546
+rect 1337 564 1501 600
+rect 1337 532 1351 564
+rect 1383 532 1501 564
+rect 1337 496 1501 532
+rect 1337 464 1351 496
+rect 1383 464 1501 496
+rect 1337 436 1501 464
+rect 1527 632 1603 660
+rect 1527 600 1549 632
+rect 1581 600 1603 632
+rect 1527 564 1603 600
+rect 1527 532 1549 564
+rect 1581 532 1603 564
+rect 1527 496 1603 532
+rect 1527 464 1549 496
+rect 1581 464 1603 496
+rect 1527 436 1603 464
+rect 1629 632 1697 660
+rect 1629 600 1651 632
+rect 1683 600 1697 632
+rect 1629 564 1697 600
+rect 1629 532 1651 564
+rect 1683 532 1697 564
+rect 1629 496 1697 532
+rect 1629 464 1651 496
+rect 1683 464 1697 496
+rect 1629 436 1697 464
 << ndiffc >>
-rect 64 188 96 220
-rect 64 120 96 152
-rect 166 154 198 186
-rect 268 188 300 220
-rect 268 120 300 152
-rect 384 130 416 162
-rect 534 130 566 162
-rect 653 130 685 162
-rect 772 130 804 162
-rect 922 122 954 154
-rect 1024 122 1056 154
-rect 1140 122 1172 154
-rect 1242 122 1274 154
-rect 1344 122 1376 154
+rect 45 122 77 154
+rect 147 122 179 154
+rect 249 122 281 154
+rect 365 122 397 154
+rect 467 122 499 154
+rect 609 130 641 162
+rect 711 130 743 162
+rect 827 130 859 162
+rect 929 130 961 162
+rect 1031 130 1063 162
+rect 1351 188 1383 220
+rect 1351 120 1383 152
+rect 1549 188 1581 220
+rect 1549 120 1581 152
+rect 1651 188 1683 220
+rect 1651 120 1683 152
 << pdiffc >>
-rect 64 600 96 632
-rect 64 532 96 564
-rect 64 464 96 496
-rect 166 532 198 564
-rect 268 600 300 632
-rect 534 614 566 646
-rect 653 614 685 646
-rect 772 614 804 646
-rect 922 614 954 646
-rect 268 532 300 564
-rect 268 464 300 496
-rect 922 546 954 578
-rect 1024 614 1056 646
-rect 1024 546 1056 578
-rect 1140 614 1172 646
-rect 1140 546 1172 578
-rect 1242 614 1274 646
-rect 1242 546 1274 578
-rect 1344 614 1376 646
-rect 1344 546 1376 578
+rect 45 614 77 646
+rect 45 546 77 578
+rect 147 614 179 646
+rect 147 546 179 578
+rect 249 614 281 646
+rect 249 546 281 578
+rect 365 580 397 612
+rect 467 614 499 646
+rect 1031 614 1063 646
+rect 1133 614 1165 646
+rect 1235 614 1267 646
+rect 1351 600 1383 632
+rect 467 546 499 578
+rect 1351 532 1383 564
+rect 1351 464 1383 496
+rect 1549 600 1581 632
+rect 1549 532 1581 564
+rect 1549 464 1581 496
+rect 1651 600 1683 632
+rect 1651 532 1683 564
+rect 1651 464 1683 496
 << psubdiff >>
-rect 0 16 1440 30
+rect 0 16 1728 30
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -203,10 +215,13 @@ rect 1024 -16 1088 16
 rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
-rect 1408 -16 1440 16
-rect 0 -30 1440 -16
+rect 1408 -16 1472 16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1728 16
+rect 0 -30 1728 -16
 << nsubdiff >>
-rect 0 772 1440 786
+rect 0 772 1728 786
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -222,8 +237,11 @@ rect 1024 740 1088 772
 rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1376 772
-rect 1408 740 1440 772
-rect 0 726 1440 740
+rect 1408 740 1472 772
+rect 1504 740 1568 772
+rect 1600 740 1664 772
+rect 1696 740 1728 772
+rect 0 726 1728 740
 << psubdiffcont >>
 rect 32 -16 64 16
 rect 128 -16 160 16
@@ -240,6 +258,9 @@ rect 1088 -16 1120 16
 rect 1184 -16 1216 16
 rect 1280 -16 1312 16
 rect 1376 -16 1408 16
+rect 1472 -16 1504 16
+rect 1568 -16 1600 16
+rect 1664 -16 1696 16
 << nsubdiffcont >>
 rect 32 740 64 772
 rect 128 740 160 772
@@ -256,97 +277,140 @@ rect 1088 740 1120 772
 rect 1184 740 1216 772
 rect 1280 740 1312 772
 rect 1376 740 1408 772
+rect 1472 740 1504 772
+rect 1568 740 1600 772
+rect 1664 740 1696 772
 << poly >>
-rect 118 660 144 696
-rect 220 660 246 696
-rect 588 660 614 696
-rect 724 660 750 696
-rect 976 660 1002 696
-rect 1194 660 1220 696
-rect 1296 660 1322 696
-rect 588 530 614 600
-rect 588 516 648 530
-rect 588 484 602 516
-rect 634 484 648 516
-rect 588 470 648 484
-rect 724 450 750 600
-rect 690 436 750 450
-rect 118 318 144 436
-rect 220 422 246 436
-rect 186 408 246 422
-rect 186 376 200 408
-rect 232 376 246 408
-rect 690 404 704 436
-rect 736 404 750 436
-rect 690 390 750 404
-rect 186 362 246 376
-rect 976 362 1002 532
-rect 118 304 178 318
-rect 118 272 132 304
-rect 164 272 178 304
-rect 118 258 178 272
-rect 118 244 144 258
-rect 220 244 246 362
-rect 588 348 648 362
-rect 588 316 602 348
-rect 634 316 648 348
-rect 588 302 648 316
-rect 840 348 900 362
-rect 840 316 854 348
-rect 886 316 900 348
-rect 840 302 900 316
-rect 452 264 512 278
-rect 452 232 466 264
-rect 498 232 512 264
-rect 452 218 512 232
-rect 486 196 512 218
-rect 588 196 614 302
-rect 690 264 750 278
-rect 690 232 704 264
-rect 736 232 750 264
-rect 690 218 750 232
-rect 724 196 750 218
-rect 874 196 900 302
-rect 976 348 1036 362
-rect 976 316 990 348
-rect 1022 316 1036 348
-rect 976 302 1036 316
-rect 976 180 1002 302
-rect 1194 278 1220 532
-rect 1296 446 1322 532
-rect 1262 432 1322 446
-rect 1262 400 1276 432
-rect 1308 400 1322 432
-rect 1262 386 1322 400
-rect 1194 264 1254 278
-rect 1194 232 1208 264
-rect 1240 232 1254 264
-rect 1194 218 1254 232
-rect 1194 180 1220 218
-rect 1296 180 1322 386
-rect 118 60 144 96
-rect 220 60 246 96
-rect 486 60 512 96
-rect 588 60 614 96
-rect 724 60 750 96
-rect 874 60 900 96
-rect 976 60 1002 96
-rect 1194 60 1220 96
-rect 1296 60 1322 96
+rect 99 660 125 696
+rect 201 660 227 696
+rect 419 660 445 696
+rect 1085 660 1111 696
+rect 1187 660 1213 696
+rect 1501 660 1527 696
+rect 1603 660 1629 696
+rect 527 572 587 586
+rect 527 540 541 572
+rect 573 566 587 572
+rect 745 572 805 586
+rect 745 566 759 572
+rect 573 540 759 566
+rect 791 566 805 572
+rect 915 572 975 586
+rect 791 540 831 566
+rect 99 440 125 532
+rect 99 426 159 440
+rect 99 394 113 426
+rect 145 394 159 426
+rect 99 380 159 394
+rect 201 422 227 532
+rect 419 518 445 532
+rect 527 526 587 540
+rect 745 526 831 540
+rect 915 540 929 572
+rect 961 566 975 572
+rect 1085 566 1111 600
+rect 961 540 1111 566
+rect 915 526 975 540
+rect 385 504 445 518
+rect 385 472 399 504
+rect 431 472 445 504
+rect 805 490 831 526
+rect 385 458 445 472
+rect 677 476 737 490
+rect 677 456 691 476
+rect 481 444 691 456
+rect 723 444 737 476
+rect 805 464 1009 490
+rect 481 430 737 444
+rect 481 422 507 430
+rect 201 396 507 422
+rect 886 414 946 428
+rect 99 180 125 380
+rect 201 270 227 396
+rect 886 394 900 414
+rect 543 382 900 394
+rect 932 382 946 414
+rect 543 368 946 382
+rect 543 360 569 368
+rect 313 350 569 360
+rect 267 336 569 350
+rect 267 304 281 336
+rect 313 334 569 336
+rect 313 304 339 334
+rect 663 306 907 332
+rect 267 290 327 304
+rect 663 298 689 306
+rect 167 256 227 270
+rect 167 224 181 256
+rect 213 224 227 256
+rect 385 284 689 298
+rect 385 252 399 284
+rect 431 272 689 284
+rect 431 252 445 272
+rect 385 238 445 252
+rect 167 210 227 224
+rect 201 180 227 210
+rect 419 180 445 238
+rect 663 196 689 272
+rect 745 256 805 270
+rect 745 224 759 256
+rect 791 224 805 256
+rect 745 210 805 224
+rect 765 196 791 210
+rect 881 196 907 306
+rect 983 196 1009 464
+rect 1085 298 1111 540
+rect 1187 442 1213 600
+rect 1153 428 1213 442
+rect 1153 396 1167 428
+rect 1199 408 1213 428
+rect 1501 408 1527 436
+rect 1199 396 1527 408
+rect 1153 382 1527 396
+rect 1221 304 1281 318
+rect 1221 298 1235 304
+rect 1085 272 1235 298
+rect 1267 298 1281 304
+rect 1405 304 1465 318
+rect 1405 298 1419 304
+rect 1267 272 1419 298
+rect 1451 272 1465 304
+rect 1221 258 1281 272
+rect 1405 258 1465 272
+rect 1501 244 1527 382
+rect 1603 328 1629 436
+rect 1569 314 1629 328
+rect 1569 282 1583 314
+rect 1615 282 1629 314
+rect 1569 268 1629 282
+rect 1603 244 1629 268
+rect 99 60 125 96
+rect 201 60 227 96
+rect 419 60 445 96
+rect 663 60 689 96
+rect 765 60 791 96
+rect 881 60 907 96
+rect 983 60 1009 96
+rect 1501 60 1527 96
+rect 1603 60 1629 96
 << polycont >>
-rect 602 484 634 516
-rect 200 376 232 408
-rect 704 404 736 436
-rect 132 272 164 304
-rect 602 316 634 348
-rect 854 316 886 348
-rect 466 232 498 264
-rect 704 232 736 264
-rect 990 316 1022 348
-rect 1276 400 1308 432
-rect 1208 232 1240 264
+rect 541 540 573 572
+rect 759 540 791 572
+rect 113 394 145 426
+rect 929 540 961 572
+rect 399 472 431 504
+rect 691 444 723 476
+rect 900 382 932 414
+rect 281 304 313 336
+rect 181 224 213 256
+rect 399 252 431 284
+rect 759 224 791 256
+rect 1167 396 1199 428
+rect 1235 272 1267 304
+rect 1419 272 1451 304
+rect 1583 282 1615 314
 << metal1 >>
-rect 0 772 1440 800
+rect 0 772 1728 800
 rect 0 740 32 772
 rect 64 740 128 772
 rect 160 740 224 772
@@ -362,169 +426,128 @@ rect 1024 740 1088 772
 rect 1120 740 1184 772
 rect 1216 740 1280 772
 rect 1312 740 1376 772
-rect 1408 740 1440 772
-rect 0 712 1440 740
-rect 64 632 96 642
-rect 64 564 96 600
-rect 64 496 96 532
-rect 166 564 198 712
-rect 534 646 566 656
-rect 166 522 198 532
-rect 268 632 300 642
-rect 534 613 566 614
-rect 653 646 685 712
-rect 268 564 300 600
-rect 529 604 571 613
-rect 653 604 685 614
-rect 772 646 804 656
-rect 529 564 530 604
-rect 570 564 571 604
-rect 529 555 571 564
-rect 64 220 96 464
-rect 268 496 300 532
-rect 162 418 229 421
-rect 162 412 232 418
-rect 162 372 188 412
-rect 228 408 232 412
-rect 228 372 232 376
-rect 162 366 232 372
-rect 162 363 229 366
-rect 135 314 202 317
-rect 132 308 202 314
-rect 132 304 136 308
-rect 132 268 136 272
-rect 176 268 202 308
-rect 132 262 202 268
-rect 135 259 202 262
-rect 268 220 300 464
-rect 379 436 421 445
-rect 379 396 380 436
-rect 420 396 421 436
-rect 379 387 421 396
-rect 534 436 566 555
-rect 772 529 804 614
-rect 922 646 954 656
-rect 922 613 954 614
-rect 1024 646 1056 712
-rect 917 604 959 613
-rect 917 564 918 604
-rect 958 564 959 604
-rect 917 555 922 564
-rect 954 555 959 564
-rect 1024 578 1056 614
-rect 602 516 634 526
-rect 767 520 809 529
-rect 767 516 768 520
-rect 634 484 768 516
-rect 602 474 634 484
-rect 767 480 768 484
-rect 808 480 809 520
-rect 767 471 809 480
-rect 704 436 736 446
-rect 534 404 704 436
-rect 64 152 96 188
-rect 64 110 96 120
-rect 166 186 198 196
-rect 166 44 198 154
-rect 268 152 300 188
-rect 384 162 416 387
-rect 453 274 495 305
-rect 453 268 498 274
-rect 453 228 454 268
-rect 494 264 498 268
-rect 494 228 498 232
-rect 453 222 498 228
-rect 453 219 495 222
-rect 384 120 416 130
-rect 534 162 566 404
-rect 704 394 736 404
-rect 605 358 647 361
-rect 602 352 647 358
-rect 602 348 606 352
-rect 602 312 606 316
-rect 646 312 647 352
-rect 602 306 647 312
-rect 605 260 647 306
-rect 691 274 733 305
-rect 691 268 736 274
-rect 691 228 692 268
-rect 732 264 736 268
-rect 732 228 736 232
-rect 691 222 736 228
-rect 691 219 733 222
-rect 534 120 566 130
-rect 648 166 690 175
-rect 648 126 649 166
-rect 689 126 690 166
-rect 268 110 300 120
-rect 648 80 690 126
-rect 772 162 804 471
-rect 922 445 954 546
-rect 1024 536 1056 546
-rect 1140 646 1172 656
-rect 1140 578 1172 614
-rect 1011 450 1069 480
-rect 917 436 959 445
-rect 917 396 918 436
-rect 958 396 959 436
-rect 917 387 959 396
-rect 1011 410 1020 450
-rect 1060 410 1069 450
-rect 841 358 883 361
-rect 841 352 886 358
-rect 841 312 842 352
-rect 882 348 886 352
-rect 882 312 886 316
-rect 841 306 886 312
-rect 841 260 883 306
-rect 772 120 804 130
-rect 922 154 954 387
-rect 1011 362 1069 410
-rect 990 348 1069 362
-rect 1140 361 1172 546
-rect 1242 646 1274 712
-rect 1242 578 1274 614
-rect 1242 536 1274 546
-rect 1344 646 1376 656
-rect 1344 578 1376 614
-rect 1263 442 1305 480
-rect 1263 436 1308 442
-rect 1263 396 1264 436
-rect 1304 432 1308 436
-rect 1304 396 1308 400
-rect 1263 390 1308 396
-rect 1263 387 1305 390
-rect 1022 316 1069 348
-rect 990 302 1069 316
-rect 1135 352 1177 361
-rect 1135 312 1136 352
-rect 1176 312 1177 352
-rect 1135 303 1177 312
-rect 922 112 954 122
-rect 1024 154 1056 164
-rect 1024 44 1056 122
-rect 1140 154 1172 303
-rect 1211 274 1253 277
-rect 1208 272 1253 274
-rect 1208 268 1274 272
-rect 1208 264 1212 268
-rect 1208 228 1212 232
-rect 1252 228 1274 268
-rect 1208 224 1274 228
-rect 1208 222 1253 224
-rect 1211 219 1253 222
-rect 1344 175 1376 546
-rect 1339 166 1381 175
-rect 1140 112 1172 122
-rect 1242 154 1274 164
-rect 1242 44 1274 122
-rect 1339 126 1340 166
-rect 1380 126 1381 166
-rect 1339 122 1344 126
-rect 1376 122 1381 126
-rect 1339 117 1381 122
-rect 1344 112 1376 117
-rect 0 16 1440 44
+rect 1408 740 1472 772
+rect 1504 740 1568 772
+rect 1600 740 1664 772
+rect 1696 740 1728 772
+rect 0 712 1728 740
+rect 45 646 77 656
+rect 45 578 77 614
+rect 45 256 77 546
+rect 147 646 179 712
+rect 147 578 179 614
+rect 147 536 179 546
+rect 249 646 281 656
+rect 249 578 281 614
+rect 365 612 397 712
+rect 365 570 397 580
+rect 467 646 499 656
+rect 467 578 499 614
+rect 609 646 1063 668
+rect 609 636 1031 646
+rect 113 426 213 440
+rect 145 394 213 426
+rect 113 380 213 394
+rect 249 346 281 546
+rect 541 572 573 582
+rect 499 546 541 572
+rect 467 540 541 546
+rect 317 504 431 514
+rect 317 472 399 504
+rect 317 456 431 472
+rect 249 336 313 346
+rect 249 304 281 336
+rect 249 294 313 304
+rect 181 256 213 266
+rect 45 224 181 256
+rect 45 154 77 224
+rect 181 214 213 224
+rect 45 112 77 122
+rect 147 154 179 164
+rect 147 44 179 122
+rect 249 154 281 294
+rect 389 284 431 456
+rect 389 252 399 284
+rect 389 242 431 252
+rect 249 112 281 122
+rect 365 154 397 164
+rect 365 44 397 122
+rect 467 154 499 540
+rect 541 530 573 540
+rect 467 112 499 122
+rect 609 162 641 636
+rect 759 572 791 582
+rect 609 120 641 130
+rect 691 476 723 486
+rect 691 172 723 444
+rect 759 256 791 540
+rect 759 214 791 224
+rect 827 572 961 582
+rect 827 540 929 572
+rect 827 530 961 540
+rect 1031 532 1063 614
+rect 1133 646 1165 712
+rect 1133 604 1165 614
+rect 1235 646 1267 656
+rect 691 162 743 172
+rect 691 130 711 162
+rect 691 120 743 130
+rect 827 162 859 530
+rect 1031 500 1165 532
+rect 900 414 945 424
+rect 932 408 945 414
+rect 932 382 961 408
+rect 900 372 961 382
+rect 827 120 859 130
+rect 929 162 961 372
+rect 929 120 961 130
+rect 1031 162 1063 500
+rect 1133 438 1165 500
+rect 1133 428 1199 438
+rect 1133 396 1167 428
+rect 1133 386 1199 396
+rect 1235 304 1267 614
+rect 1235 262 1267 272
+rect 1325 632 1383 656
+rect 1325 600 1351 632
+rect 1325 564 1383 600
+rect 1325 532 1351 564
+rect 1325 496 1383 532
+rect 1325 464 1351 496
+rect 1031 120 1063 130
+rect 1325 220 1383 464
+rect 1549 632 1581 712
+rect 1549 564 1581 600
+rect 1549 496 1581 532
+rect 1549 454 1581 464
+rect 1635 632 1693 656
+rect 1635 600 1651 632
+rect 1683 600 1693 632
+rect 1635 564 1693 600
+rect 1635 532 1651 564
+rect 1683 532 1693 564
+rect 1635 496 1693 532
+rect 1635 464 1651 496
+rect 1683 464 1693 496
+rect 1635 360 1693 464
+rect 1583 314 1615 324
+rect 1419 304 1451 314
+rect 1451 282 1583 304
+rect 1451 272 1615 282
+rect 1419 262 1451 272
+rect 1325 188 1351 220
+rect 1325 152 1383 188
+rect 1325 120 1351 152
+rect 1325 110 1383 120
+rect 1549 220 1581 230
+rect 1549 152 1581 188
+rect 1549 44 1581 120
+rect 1651 220 1693 360
+rect 1683 188 1693 220
+rect 1651 152 1693 188
+rect 1683 120 1693 152
+rect 1651 110 1693 120
+rect 0 16 1728 44
 rect 0 -16 32 16
 rect 64 -16 128 16
 rect 160 -16 224 16
@@ -540,116 +563,28 @@ rect 1024 -16 1088 16
 rect 1120 -16 1184 16
 rect 1216 -16 1280 16
 rect 1312 -16 1376 16
-rect 1408 -16 1440 16
-rect 0 -44 1440 -16
-<< via1 >>
-rect 530 564 570 604
-rect 188 408 228 412
-rect 188 376 200 408
-rect 200 376 228 408
-rect 188 372 228 376
-rect 136 304 176 308
-rect 136 272 164 304
-rect 164 272 176 304
-rect 136 268 176 272
-rect 380 396 420 436
-rect 918 578 958 604
-rect 918 564 922 578
-rect 922 564 954 578
-rect 954 564 958 578
-rect 768 480 808 520
-rect 454 264 494 268
-rect 454 232 466 264
-rect 466 232 494 264
-rect 454 228 494 232
-rect 606 348 646 352
-rect 606 316 634 348
-rect 634 316 646 348
-rect 606 312 646 316
-rect 692 264 732 268
-rect 692 232 704 264
-rect 704 232 732 264
-rect 692 228 732 232
-rect 649 162 689 166
-rect 649 130 653 162
-rect 653 130 685 162
-rect 685 130 689 162
-rect 649 126 689 130
-rect 918 396 958 436
-rect 1020 410 1060 450
-rect 842 348 882 352
-rect 842 316 854 348
-rect 854 316 882 348
-rect 842 312 882 316
-rect 1264 432 1304 436
-rect 1264 400 1276 432
-rect 1276 400 1304 432
-rect 1264 396 1304 400
-rect 1136 312 1176 352
-rect 1212 264 1252 268
-rect 1212 232 1240 264
-rect 1240 232 1252 264
-rect 1212 228 1252 232
-rect 1340 154 1380 166
-rect 1340 126 1344 154
-rect 1344 126 1376 154
-rect 1376 126 1380 154
-<< metal2 >>
-rect 60 604 100 613
-rect 1264 604 1304 613
-rect 51 564 530 604
-rect 570 564 579 604
-rect 909 564 918 604
-rect 958 564 1313 604
-rect 60 308 100 564
-rect 179 480 768 520
-rect 808 480 817 520
-rect 188 412 228 480
-rect 1020 450 1069 522
-rect 371 396 380 436
-rect 420 396 918 436
-rect 958 396 967 436
-rect 1060 410 1069 450
-rect 1264 436 1304 564
-rect 1020 394 1069 410
-rect 1255 396 1264 436
-rect 1304 396 1313 436
-rect 1264 387 1304 396
-rect 188 363 228 372
-rect 597 312 606 352
-rect 646 312 842 352
-rect 882 312 1136 352
-rect 1176 312 1185 352
-rect 51 268 136 308
-rect 176 268 185 308
-rect 60 259 100 268
-rect 445 228 454 268
-rect 494 228 692 268
-rect 732 228 1212 268
-rect 1252 228 1261 268
-rect 640 126 649 166
-rect 689 126 1340 166
-rect 1380 126 1389 166
+rect 1408 -16 1472 16
+rect 1504 -16 1568 16
+rect 1600 -16 1664 16
+rect 1696 -16 1728 16
+rect 0 -44 1728 -16
 << labels >>
-rlabel metal1 0 712 1440 800 0 VDD
+rlabel metal1 0 712 1728 800 0 VDD
 port 1 nsew power bidirectional
-rlabel metal1 0 -44 1440 44 0 VSS
+rlabel metal1 0 -44 1728 44 0 VSS
 port 2 nsew ground bidirectional
-rlabel metal1 1208 224 1212 232 0 A
+rlabel metal1 317 456 431 514 0 A
 port 3 nsew signal input
-rlabel metal2 445 228 1261 268 0 A
-port 3 nsew signal input
-rlabel metal1 1011 302 1069 398 0 B
+rlabel metal1 113 380 213 440 0 B
 port 4 nsew signal input
-rlabel metal2 1020 394 1069 522 0 B
-port 4 nsew signal input
-rlabel metal1 268 120 300 640 0 X
+rlabel metal1 1325 110 1383 656 0 XN
 port 5 nsew signal output
-rlabel metal1 64 120 96 640 0 XN
+rlabel metal1 1635 360 1693 656 0 X
 port 6 nsew signal output
+rlabel metal1 1133 476 1165 488 0 xi
 << properties >>
-string MASKHINTS_PSD -14 352 1454 720
-string FIXED_BBOX 0 0 1440 756
+string MASKHINTS_PSD -14 352 1742 720
+string FIXED_BBOX 0 0 1728 756
 string LEFclass CORE
 string LEFsite CoreSite
 string LEFsymmetry X Y
