@@ -13,7 +13,7 @@ module arc_xor2_1 (A, B, X);
     assign X = A ^ B;
 
     specify
-        (A => X) = (0.250835, 0.253158);
-        (B => X) = (0.197063, 0.201144);
+        (A => X) = (0.260082, 0.263648);
+        (B => X) = (0.21133, 0.216683);
     endspecify
 endmodule
