@@ -44,6 +44,20 @@ proc layout_ports {lines} {
     return $ports
 }
 
+# boxes of the labels that name an inner net, not a port, in internal units
+# (the file's units are 10 nm, or 5 nm under magscale 1 2)
+proc layout_net_labels {lines} {
+    set scale [expr {"magscale 1 2" in $lines ? 1 : 2}]
+    set boxes {}
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^rlabel \S+ (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) } $line -> x1 y1 x2 y2]
+            && ![regexp {^port } $next]} {
+            lappend boxes [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]
+        }
+    }
+    return $boxes
+}
+
 # ----------------------------------------------------------------------------
 # Load
 # ----------------------------------------------------------------------------
@@ -164,6 +178,14 @@ set status [catch {
     file delete $gds $lef
     load_layout [file join $root $source]
     set fixed [check_cell]
+
+    # An inner net's label (xi of arc_xnx2_1, which the fault patch finds)
+    # would stand as a pin without a port in a block's GDS, so the views
+    # carry port labels alone.
+    foreach box [layout_net_labels $lines] {
+        box values {*}[lmap value $box {string cat $value i}]
+        erase labels
+    }
 
     gds write $gds
     check_gds $gds

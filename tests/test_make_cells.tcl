@@ -46,6 +46,55 @@ foreach name $cells {
 }
 
 # ----------------------------------------------------------------------------
+# The GDS carries port labels alone
+# ----------------------------------------------------------------------------
+
+# text strings of a GDS stream (STRING records, type 0x19)
+proc gds_texts {path} {
+    set fd [open $path rb]
+    set data [read $fd]
+    close $fd
+    set texts {}
+    set at 0
+    while {$at + 4 <= [string length $data]} {
+        binary scan $data @${at}Sucu length type
+        if {$length < 4} {
+            error "$path: record of length $length at $at"
+        }
+        if {$type == 0x19} {
+            lappend texts [string trimright [string range $data [expr {$at + 4}] [expr {$at + $length - 1}]] \x00]
+        }
+        incr at $length
+    }
+    return [lsort -unique $texts]
+}
+
+# names of the labels with and without a port line after them
+proc mag_labels {path} {
+    set ports {}
+    set nets {}
+    set lines [split [read_text $path] \n]
+    foreach line $lines next [lrange $lines 1 end] {
+        if {[regexp {^rlabel .* (\S+)$} $line -> name]} {
+            if {[string match "port *" $next]} {
+                lappend ports $name
+            } else {
+                lappend nets $name
+            }
+        }
+    }
+    return [list [lsort -unique $ports] [lsort -unique $nets]]
+}
+
+lassign [mag_labels [file join $copy cells arc_xnx2_1 arc_xnx2_1.mag]] ports nets
+check {"xi" in $nets} "arc_xnx2_1.mag labels its inner node xi without a port"
+foreach name $cells {
+    lassign [mag_labels [file join $copy cells $name $name.mag]] ports nets
+    set texts [gds_texts [file join $copy build gds $name.gds]]
+    check {$texts eq $ports} "$name.gds holds the port labels alone ($texts)"
+}
+
+# ----------------------------------------------------------------------------
 # Broken layouts stop make cells before views/
 # ----------------------------------------------------------------------------
 
