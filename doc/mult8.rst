@@ -252,9 +252,10 @@ allowed range. The report lists each layer's global density and each
 4.2 Results
 -----------
 
-The figures below are from ``make block`` on the committed views, 8 cores
-shared with other jobs, 2026-12-23 (flow 294 s, 25.6 CPU minutes, 7 s of
-fill), and from ``signoff run signoff/mult8.toml --record``, which ended in
+The figures below are from ``make block`` on the views of commit 4c2211a,
+where arc_xor2_1, arc_xnx2_1 and arc_mx2i_1 are drawn on GatPoly and Metal1
+alone, on 8 cores, 2026-12-23 (make block 187 s, flow 174 s, 6 s of fill),
+and from ``signoff run signoff/mult8.toml --record``, which ended in
 SIGNOFF PASS with 27 checks passed and wrote its figures to
 ``runs/signoff.csv``. The size of the block is given in the following
 table.
@@ -262,36 +263,36 @@ table.
 ==================== ====================================================
 Figure               Value
 ==================== ====================================================
-die                  120.83 um x 120.83 um, 14599 um2
-core                 85.44 um x 83.16 um, 7105 um2
-cell area            5748 um2
+die                  122.38 um x 122.38 um, 14977 um2
+core                 86.88 um x 83.16 um, 7225 um2
+cell area            5942 um2
 tree and registers   193 cells, untouched (19 arc_cmp42_1, 24 arc_xnx2_1,
                      27 arc_xor2_1, 8 arc_mx2i_1, 82 sg13g2_and2_1, 33
                      sg13g2_dfrbpq_1)
 added by the flow    38 sg13g2_buf_1, 9 sg13g2_buf_4 and 7 sg13g2_inv_1
                      for ports, clock tree and hold
-fill cells           234
-wire length          6264 um
-power                0.379 mW (the sign-off's power check)
+fill cells           224
+wire length          6138 um
+power                0.376 mW (the sign-off's power check)
 ==================== ====================================================
 
 The die is larger than with the earlier ring of the block's own, because
 the platform's ring needs the platform's 17.5 um core margin. The detailed
-router ends with no violation after 28 iterations (15 CPU minutes). Pin
-access on the compressors, each at its own offset against the tracks,
-takes most of the global route step's 7.7 CPU minutes (cell layouts,
-section 5.1). The
-worst slack at each corner, from the timing stage with the project's
-Liberty beside the kit's and the flow's parasitics, is given in the
-following table. The sign-off's own timing, with its extraction, gives
-1.607 ns setup and 0.086 ns hold.
+router ends with no violation after 6 iterations (7.3 CPU minutes), where
+it took 28 iterations (15 CPU minutes) with the module cells wired in
+Metal2. Pin access on the compressors, each at its own offset against the
+tracks, takes most of the global route step's 6.5 CPU minutes (cell
+layouts, section 5.1). The worst slack at each corner, from the timing
+stage with the project's Liberty beside the kit's and the flow's
+parasitics, is given in the following table. The sign-off's own timing,
+with its extraction, gives 1.543 ns setup and 0.088 ns hold.
 
 =============== ========== =========
 Corner          Setup (ns) Hold (ns)
 =============== ========== =========
-slow_1p08V_125C 1.630      0.131
-typ_1p20V_25C   4.883      0.105
-fast_1p32V_m40C 6.640      0.087
+slow_1p08V_125C 1.566      0.137
+typ_1p20V_25C   4.843      0.109
+fast_1p32V_m40C 6.615      0.088
 =============== ========== =========
 
 The density of each layer over the die after fill, from ``fill.py``'s
@@ -301,15 +302,15 @@ counted under fill.
 ========= ======= ====== ======= =========
 Layer     Drawn % Fill % Total % Rule %
 ========= ======= ====== ======= =========
-Activ     16.66   27.79  44.45   35 to 55
-GatPoly   8.51    14.96  23.47   15 or more
-Metal1    17.89   29.53  47.42   35 to 60
-Metal2    7.35    36.80  44.15   35 to 60
-Metal3    5.69    38.71  44.39   35 to 60
-Metal4    2.23    39.30  41.53   35 to 60
-Metal5    1.25    40.20  41.45   35 to 60
-TopMetal1 18.46   22.60  41.06   25 to 70
-TopMetal2 18.84   21.23  40.07   25 to 70
+Activ     16.33   27.98  44.31   35 to 55
+GatPoly   8.66    14.99  23.66   15 or more
+Metal1    18.17   24.11  42.28   35 to 60
+Metal2    6.26    37.96  44.22   35 to 60
+Metal3    5.06    39.89  44.95   35 to 60
+Metal4    2.03    40.59  42.62   35 to 60
+Metal5    1.24    40.95  42.19   35 to 60
+TopMetal1 17.99   22.70  40.69   25 to 70
+TopMetal2 18.60   22.37  40.96   25 to 70
 ========= ======= ====== ======= =========
 
 The sign-off's drc check ran the kit's main and extra rules with density
