@@ -103,38 +103,49 @@ The ratios below are cell / kit at tt, 0.0966 ns and 0.0234 pF, from
 ``tclsh arith.tcl compare arc_xor2_1 sg13g2_xor2_1``,
 ``tclsh arith.tcl compare arc_xnx2_1 compare/kit_xnx2.spice``,
 ``tclsh arith.tcl compare arc_mx2i_1 sg13g2_mux2_1`` and
-``tclsh arith.tcl compare arc_cmp42_1 compare/kit_cmp42.spice``.
+``tclsh arith.tcl compare arc_cmp42_1 compare/kit_cmp42.spice``, run on
+2026-12-23 on the cells of commit 4864d1f, where the three module cells
+are drawn on GatPoly and Metal1 alone.
 
 =========== ============================== ===== ===== =========== ========== ===========
 Cell        Kit                            Area  Delay Energy mean Energy max Run
 =========== ============================== ===== ===== =========== ========== ===========
-arc_xor2_1  sg13g2_xor2_1                  1.250 1.090 1.924       1.294      2026-12-22
-arc_xnx2_1  sg13g2_xor2_1 + sg13g2_xnor2_1 0.938 1.547 1.955       1.178      2026-12-22
-arc_mx2i_1  sg13g2_mux2_1                  1.000 0.875 0.856       0.691      2026-12-22
-arc_cmp42_1 ``compare/kit_cmp42.spice``    0.923 1.784 1.368       1.179      2026-12-22
+arc_xor2_1  sg13g2_xor2_1                  1.375 1.135 2.024       1.297      2026-12-23
+arc_xnx2_1  sg13g2_xor2_1 + sg13g2_xnor2_1 1.125 1.490 1.880       1.121      2026-12-23
+arc_mx2i_1  sg13g2_mux2_1                  1.100 0.912 0.897       0.786      2026-12-23
+arc_cmp42_1 ``compare/kit_cmp42.spice``    0.923 1.709 1.299       1.147      2026-12-23
 =========== ============================== ===== ===== =========== ========== ===========
 
 The absolute figures of the same runs are given below.
 
-=========================== ========== ============= ========== =========
-Figure                      arc_xor2_1 sg13g2_xor2_1 arc_xnx2_1 kit_xnx2
-=========================== ========== ============= ========== =========
-area, um2                   18.14      14.52         27.22      29.03
-delay, ps                   253        232           359        232
-slew, ps                    110        217           117        220
-energy mean, fJ             10.75      5.59          10.91      5.58
-energy max, fJ              14.47      11.18         12.13      10.30
-leakage, pW                 201        132           251        271
-=========================== ========== ============= ========== =========
+=========================== ========== ============= ========== ========= ========== =============
+Figure                      arc_xor2_1 sg13g2_xor2_1 arc_xnx2_1 kit_xnx2  arc_mx2i_1 sg13g2_mux2_1
+=========================== ========== ============= ========== ========= ========== =============
+area, um2                   19.96      14.52         32.66      29.03     19.96      18.14
+delay, ps                   264        232           346        232       216        237
+slew, ps                    110        217           116        220       109        108
+energy mean, fJ             11.31      5.59          10.49      5.58      8.84       9.86
+energy max, fJ              14.50      11.18         11.55      10.30     13.68      17.40
+leakage, pW                 201        132           251        271       172        186
+=========================== ========== ============= ========== ========= ========== =============
 
-The compressor's absolute figures are 87.09 against 94.35 um2, 976
-against 547 ps (X1 to S), 34.0 against 24.8 fJ mean energy per output
-transition and 660 against 997 pW leakage. Its worst path passes the X2
-inverter and buffer, two pass-transistor modules whose high levels are
-restored by 0.30 um pull-ups, a transmission gate and the output inverter,
-and the kit's equivalent is faster at 1.2 V.
+The redraw on Metal1 made every module cell larger. Against the runs of
+2026-12-22, which had the cells wired in Metal2, arc_xor2_1 grew from 10 to
+11 sites and its delay from 253 to 264 ps, arc_mx2i_1 from 10 to 11 sites
+and from 0.875 to 0.912 of the kit's delay, and arc_xnx2_1 from 15 to 18
+sites, which takes it from 0.938 to 1.125 of the kit's area, while its
+delay went from 359 to 346 ps. Mean energy per output transition rose by
+5 % in arc_xor2_1 and arc_mx2i_1 and fell by 4 % in arc_xnx2_1.
+
+The compressor is unchanged. Its absolute figures are 87.09 against
+94.35 um2, 935 against 547 ps (X1 to S), 32.2 against 24.8 fJ mean energy
+per output transition and 660 against 997 pW leakage. Its worst path
+passes the X2 inverter and buffer, two pass-transistor modules whose high
+levels are restored by 0.30 um pull-ups, a transmission gate and the output
+inverter, and the kit's equivalent is faster at 1.2 V.
 
 The project cells are slower at this point because every input drives
 gates only, which adds an inverter to each path. Their output transitions
 are about half the kit's. The arc_xor2_1 delay equals the non_unate entry
-of its tt Liberty at the same point (253.2 ps).
+of its tt Liberty at the same point (263.6 ps), as tests/test_compare.tcl
+checks.

@@ -207,7 +207,7 @@ the arithcells architecture.
        clear of them (sections 3 and 8.3). arc_cmp42_1 was redrawn in its
        48 sites with Metal2 on t1 to t7 and Metal3 on t1, t5 and t7, and
        mult8 uses the platform's own ``pdn.tcl`` and ``make_tracks.tcl``.
-     - tests/test_rail_bands.py reads every committed LEF and built GDS
+     - tests/test_layers.py reads every committed LEF and built GDS
        and fails on the compressor's view of 3046725 and on a shape one
        grid step inside a band's spacing. mult8's sign-off and the routed
        check of arithcells pass with the platform's stripes over the rows
@@ -227,3 +227,55 @@ the arithcells architecture.
        tests/test_pin_access.tcl fails on a stale or missing report or a
        listed miss, runs a fixed sample live, and reports C of the
        compressor's view of 3046725 and S of an old arc_mx2i_1 view.
+   * - DR21
+     - A registered 4-operand 8-bit adder of 8 arc_cmp42_1, 7 arc_mx2i_1,
+       7 arc_xnx2_1 and 8 arc_xor2_1 with kit cells, on the platform's own
+       grid and tracks at density 0.65, ended detailed routing with 3
+       violations at one compressor after 64 iterations. The same netlist
+       with kit cells in the project cells' place routed to 0. The cells
+       wired themselves in horizontal Metal2, across the router's vertical
+       tracks, and 15 of their 21 signal pins held no Metal1 rectangle of
+       the 0.21 x 0.29 um that a Via1 needs.
+     - high
+     - Nothing above Metal1 inside a cell, and every signal pin a Metal1
+       shape that holds a whole Via1 landing (section 3). arc_xor2_1,
+       arc_mx2i_1 and arc_xnx2_1 are redrawn on GatPoly and Metal1 alone
+       (cell layouts, section 4). The compressor follows in its own issue.
+     - tests/test_layers.py fails on any shape above Metal1 past a cell's
+       Metal2 budget and on a signal pin without a landing, in every LEF
+       view and built GDS, with cases one step past each limit. Its
+       compressor part, tests/test_layers_cmp42.py, is a listed miss until
+       the compressor is redrawn. The routing regression (DR24) is the
+       block-level test.
+   * - DR22
+     - With the target line of the characteriser's job writer deleted,
+       ``make lib`` read no job list, because the Makefile included it
+       with ``-include``, and failed later on a missing leakage result.
+       With two arguments of the Liberty writer's call swapped, it failed
+       with a Tcl dictionary error. Only the corners' hash test noticed
+       either.
+     - medium
+     - The job list is a plain include of the goals that run jobs, the
+       writer reads its list back and checks every job's target, recipe
+       and netlist, and the Liberty writer and the job reader check their
+       inputs. A failed writer stops ``make lib`` with its own message.
+     - tests/test_char_jobs.tcl and tests/test_liberty_call.tcl. The
+       planted patches in tests/cases/dr22/ are applied to a project copy
+       by tests/test_dr22.tcl, which sees each unit test fail and
+       ``make -n lib`` stop with the writer's message.
+   * - DR25
+     - The planted faults were diffs tied to line numbers of the .mag
+       files and to a Metal2 label of arc_mx2i_1's select, and the layout
+       test planted its spacing error at fixed coordinates. Any redraw
+       broke them, and the sign-off's fault check would then fail for a
+       reason unrelated to the cells.
+     - high
+     - ``tclsh tcl/faults.tcl`` writes both patches from the current .mag,
+       finding its targets by name: the Metal1 port labels of S and A0 of
+       arc_mx2i_1, and the Metal1 under the inner node label xi of
+       arc_xnx2_1. The layout test places its error 0.05 um beside the X
+       strap that the drawing script draws.
+     - tests/test_faults.tcl holds the committed patches to the
+       generator's output and runs its failing cases. The fault check of
+       ``signoff run signoff/arithcells.toml`` fails lvs on both patches.
+       tests/test_layouts.tcl sees M1.b on the redrawn arc_xor2_1.

@@ -12,9 +12,9 @@ cells are listed below, and more follow.
 
 | cell         | function                               | pins             | sites | area/um2 |
 |--------------|----------------------------------------|------------------|-------|----------|
-| `arc_xor2_1` | two-input exclusive OR                 | A B X VDD VSS    | 10    | 18.14    |
-| `arc_xnx2_1` | two-input exclusive OR with complement | A B X XN VDD VSS | 15    | 27.22    |
-| `arc_mx2i_1` | two-input multiplexer, X = S ? A1 : A0 | A0 A1 S X VDD VSS | 10   | 18.14    |
+| `arc_xor2_1` | two-input exclusive OR                 | A B X VDD VSS    | 11    | 19.96    |
+| `arc_xnx2_1` | two-input exclusive OR with complement | A B X XN VDD VSS | 18    | 32.66    |
+| `arc_mx2i_1` | two-input multiplexer, X = S ? A1 : A0 | A0 A1 S X VDD VSS | 11   | 19.96    |
 | `arc_cmp42_1` | hybrid 4-2 compressor                 | X1 X2 X3 X4 CI S C CO VDD VSS | 48 | 87.09 |
 
 The schematics are in `cells/CELL/CELL.spice`, sized from the ngspice
@@ -32,11 +32,12 @@ routes and fills it with OpenROAD-flow-scripts (`doc/mult8.rst`). Sites and area
 check's figures from `signoff run signoff/arithcells.toml` on 2026-12-23.
 
 The cells drop into a block built with the ORFS ihp-sg13g2 platform's own
-`pdn.tcl` and `make_tracks.tcl`, as mult8 is. No cell has a shape above
-Metal1 within 0.24 um of its rails, where the platform's supply stripes
-drop their via stacks, and every signal pin has an access point on the
-platform's tracks at each of the seven x offsets, eight row positions and
-four orientations a placement can take (`doc/layout.rst`, section 5).
+`pdn.tcl` and `make_tracks.tcl`, as mult8 is. arc_xor2_1, arc_xnx2_1 and arc_mx2i_1 draw nothing above
+Metal1, and each of their signal pins is a Metal1 shape that holds a whole
+Via1 landing. arc_cmp42_1 is still wired in Metal2 and Metal3 and is
+redrawn in its own issue, as `signoff/pending` says. No cell has a shape
+above Metal1 within 0.24 um of its rails, where the platform's supply
+stripes drop their via stacks (`doc/layout.rst`, section 5).
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
 The Verilog models in `views/verilog/` are generated from that table by
@@ -61,7 +62,9 @@ views into `views/` only once every cell has built, so a failed build leaves
 short, stops the build with one line naming the file.
 `make pin-access` writes `runs/pin_access.txt`, which is committed, and the
 tests fail when it no longer matches the views, the platform or OpenROAD.
-`make clean` removes `build/`.
+`tclsh tcl/faults.tcl` writes the planted faults of `tests/faults/` from
+the current layouts, finding their targets by name, and is run again after
+a redraw. `make clean` removes `build/`.
 
 The command line `tclsh arith.tcl lvs CELL` runs the sign-off extraction for
 one cell and exits with its status. `tclsh arith.tcl char CELL -corner tt`
