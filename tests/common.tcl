@@ -92,3 +92,12 @@ proc find_group {groups args} {
     }
     return {}
 }
+
+# make -n GOAL in a copy: {status first-stderr-line other-stderr-lines stdout},
+# make's own lines left out of the others
+proc make_dry_run {copy goal} {
+    lassign [run make -C $copy NPROC=1 -n $goal] status stdout stderr
+    set lines [split [string trimright $stderr \n] \n]
+    set others [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^(make|Makefile)}]
+    return [list $status [lindex $lines 0] $others $stdout]
+}

@@ -204,12 +204,10 @@ foreach cell $cells {
 set jobs_list [file join $copy build char jobs.mk]
 
 proc stops_at_writer {goal} {
-    lassign [run make -C $::copy NPROC=1 -n $goal] status stdout stderr
-    set lines [split [string trimright $stderr \n] \n]
-    set others [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^(make|Makefile)}]
+    lassign [make_dry_run $::copy $goal] status first others stdout
     check {$status != 0} "make -n $goal stops"
-    check {[lindex $lines 0] eq "error: cells/cells.tcl: missing close-brace"} \
-        "make -n $goal stops with the writer's message ([lindex $lines 0])"
+    check {$first eq "error: cells/cells.tcl: missing close-brace"} \
+        "make -n $goal stops with the writer's message ($first)"
     check {$others eq "" && ![regexp {char-(job|lib)} $stdout]} \
         "make -n $goal runs no job and no char-lib after it"
     check {![file exists $::jobs_list] && ![file exists $::jobs_list.tmp]} \

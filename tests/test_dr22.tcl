@@ -58,12 +58,10 @@ if {$copy ne ""} {
     lassign [unit_test $copy test_char_jobs.tcl] status failed
     check {$status != 0 && $failed > 0} "test_char_jobs.tcl fails on the deleted target line ($failed checks)"
 
-    lassign [run make -C $copy NPROC=1 -n lib] status stdout stderr
-    set lines [split [string trimright $stderr \n] \n]
-    set others [lsearch -all -inline -not -regexp [lrange $lines 1 end] {^(make|Makefile)}]
+    lassign [make_dry_run $copy lib] status first others stdout
     check {$status != 0} "make -n lib stops"
-    check {[lindex $lines 0] eq "error: job list: tt arc_xor2_1 job A_B0 has no target line"} \
-        "make -n lib stops with the job writer's message ([lindex $lines 0])"
+    check {$first eq "error: job list: tt arc_xor2_1 job A_B0 has no target line"} \
+        "make -n lib stops with the job writer's message ($first)"
     check {$others eq "" && ![regexp {char-(job|lib)} $stdout]} \
         "make -n lib gives no later error and runs no job or char-lib ($others)"
     check {![file exists [file join $copy build char jobs.mk]]} "no job list is left"
