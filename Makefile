@@ -51,9 +51,9 @@ cells: $(GDS) $(LEF)
 	$(if $(DRAWN),cp $(LEF) views/lef/,@echo "no cell is drawn yet")
 	$(if $(DRAWN),$(SIGNOFF) extract $(CONFIG) $(DRAWN),@true)
 
-# router access over the full placement array, 148 CPU minutes and 19
-# minutes on 8 cores (2026-12-23), so
-# CI checks the committed runs/pin_access.txt against its inputs hash
+# router access over the full placement array, 36 CPU minutes and 271 s
+# on 8 cores (2026-12-23), so CI checks the committed runs/pin_access.txt
+# against its inputs hash
 pin-access:
 	tclsh tcl/pin_access.tcl
 

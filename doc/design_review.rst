@@ -224,9 +224,10 @@ the arithcells architecture.
        a Via1 on C, and the X2 and X4 pads reach out of their Metal3 hops.
      - ``make pin-access`` runs OpenROAD's ``pin_access`` on that array
        of 224 placements a cell and commits ``runs/pin_access.txt``.
-       tests/test_pin_access.tcl fails on a stale or missing report or a
-       listed miss, runs a fixed sample live, and reports C of the
-       compressor's view of 3046725 and S of an old arc_mx2i_1 view.
+       tests/test_pin_access_report.tcl fails on a stale or missing report
+       or a listed miss. tests/test_pin_access.tcl runs a fixed sample
+       live, and reports C of the compressor's view of 3046725 and S of an
+       old arc_mx2i_1 view.
    * - DR21
      - A registered 4-operand 8-bit adder of 8 arc_cmp42_1, 7 arc_mx2i_1,
        7 arc_xnx2_1 and 8 arc_xor2_1 with kit cells, on the platform's own

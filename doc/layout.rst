@@ -197,11 +197,11 @@ committed LEF view at all seven offsets, eight rows and four orientations
 (R0, MY, MX and R180, 224 placements a cell) and writes
 ``runs/pin_access.txt``. ``tests/test_pin_access_report.tcl`` fails when
 that report is stale against the views, the platform or OpenROAD, or lists
-a miss. The report committed with 9b6b125 is stale against the redrawn
-module cells, so that test is a listed miss until ``make pin-access`` (148
-CPU minutes) is run again with the compressor's redraw.
-``tests/test_pin_access.tcl`` runs R0 and MX at offset 0 live on every
-view, and its known cases. The view of arc_cmp42_1
+a miss, and ``tests/test_pin_access.tcl`` runs R0 and MX at offset 0 live on
+every view, with its known cases. The report was written again on
+2026-12-23 from the views of commit 4c2211a, in 271 s on 8 cores (36 CPU
+minutes), and found an access point for every pin of the four cells at all
+224 placements. The view of arc_cmp42_1
 at 3046725 missed C at 128 of 224 placements, R0 and MX at offsets 0, 3, 4
 and 6 and MY and R180 at offsets 1, 2, 4 and 5, in every row.
 

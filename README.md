@@ -37,7 +37,10 @@ Metal1, and each of their signal pins is a Metal1 shape that holds a whole
 Via1 landing. arc_cmp42_1 is still wired in Metal2 and Metal3 and is
 redrawn in its own issue, as `signoff/pending` says. No cell has a shape
 above Metal1 within 0.24 um of its rails, where the platform's supply
-stripes drop their via stacks (`doc/layout.rst`, section 5).
+stripes drop their via stacks, and every signal pin has an access point on
+the platform's tracks at each of the seven x offsets, eight row positions
+and four orientations a placement can take, by `make pin-access` on
+2026-12-23 (`doc/layout.rst`, section 5).
 
 Each cell's function is written once, in Liberty syntax, in `cells/cells.tcl`.
 The Verilog models in `views/verilog/` are generated from that table by
