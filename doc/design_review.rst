@@ -38,7 +38,10 @@ the arithcells architecture.
        on the schematic. benches/cmp42_restore.sp, row module1_restore,
        steps arc_cmp42_1 through a Gray code at every corner at -40 C and
        125 C and holds every output within 10 % of its rail 2 ns after each
-       edge. The worst was 0.12 % at ss and -40 C on the extracted netlist.
+       edge of 0.0966 ns (20 to 80 %). The worst was 0.12 % at ss and -40 C
+       on the extracted netlist. With the slowest input transitions of the
+       Liberty grid the row fails at ss, because the compressor's delay there
+       is more than 2 ns (ss Liberty).
    * - DR2
      - The block is timed at the fast corner, but only tt and ss Liberty
        were planned. The fast timing then had no view of the library's
